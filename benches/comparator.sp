@@ -1,0 +1,68 @@
+comparator delay against ramp slope and threshold
+
+* supply from zero, bias from a bench source
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Ibias ibias 0 100n
+
+* burst and ramps start together at 5 us, as RUN does in the timer
+Vburst burst_src 0 pwl(0 0 5u 0 5.005u {vdd})
+Vaz az_src 0 0
+
+.subckt cmp_case VDD IBIAS BURST_SRC AZ_SRC OUT vth=0.1 slope=70e3
+Vth th_src 0 {vth}
+Rth th_src inn 100k
+Vramp ramp_src 0 pwl(0 0 5u 0 {5u + 0.4/slope} 0.4)
+Rramp ramp_src inp 1k
+Rburst BURST_SRC burst 1k
+Raz AZ_SRC az 1k
+Xcmp VDD 0 IBIAS inp inn burst az OUT comparator
+* pulse_control input stand-in
+Xload_n load OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xload_p load OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends cmp_case
+
+* one copy each, with its own bias source
+Ib35 ib35 0 100n
+Ib70 ib70 0 100n
+Ib140 ib140 0 100n
+Iblow iblow 0 100n
+Ibhigh ibhigh 0 100n
+X35 vdd ib35 burst_src az_src out35 cmp_case vth=0.1 slope=35e3
+X70 vdd ib70 burst_src az_src out70 cmp_case vth=0.1 slope=70e3
+X140 vdd ib140 burst_src az_src out140 cmp_case vth=0.1 slope=140e3
+Xlow vdd iblow burst_src az_src outlow cmp_case vth=0.03 slope=70e3
+Xhigh vdd ibhigh burst_src az_src outhigh cmp_case vth=0.2 slope=70e3
+
+* alone, for its supply current
+Vdd1 vdd1 0 pwl(0 0 1u {vdd})
+X1 vdd1 ibias burst_src az_src out1 cmp_case vth=0.1 slope=70e3
+
+.save v(out35) v(out70) v(out140) v(outlow) v(outhigh) v(vdd1) i(vdd1)
+
+.control
+set num_threads=1
+tran 2n 9u
+let half = v(vdd1)[length(time)-1] / 2
+meas tran t35 when v(out35)=half rise=1 from=5u
+meas tran t70 when v(out70)=half rise=1 from=5u
+meas tran t140 when v(out140)=half rise=1 from=5u
+meas tran tlow when v(outlow)=half rise=1 from=5u
+meas tran thigh when v(outhigh)=half rise=1 from=5u
+meas tran iidle avg i(vdd1) from=3u to=4.9u
+meas tran iburst avg i(vdd1) from=6u to=6.4u
+let td35 = (t35 - 5u - 0.1/35e3) * 1e9
+let td70 = (t70 - 5u - 0.1/70e3) * 1e9
+let td140 = (t140 - 5u - 0.1/140e3) * 1e9
+let tdlow = (tlow - 5u - 0.03/70e3) * 1e9
+let tdhigh = (thigh - 5u - 0.2/70e3) * 1e9
+let idle = -(iidle * 1e6) - 0.1
+let active = -(iburst * 1e6) - 0.1
+echo "td_ns_35 = $&td35"
+echo "td_ns_70 = $&td70"
+echo "td_ns_140 = $&td140"
+echo "td_ns_low = $&tdlow"
+echo "td_ns_high = $&tdhigh"
+echo "idle_ua = $&idle"
+echo "burst_ua = $&active"
+.endc
+.end

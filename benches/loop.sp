@@ -1,0 +1,64 @@
+loop: the timer in closed loop with the power stage and the search logic
+
+.include $ROOT/cells/zcs_timer.spice
+.include $ROOT/benches/power_stage.inc
+
+.param vteg=0.06
+
+* supply ramp from zero, so that the reference starts as on silicon
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 10
+Vvout vout 0 {vout}
+
+* TEG and inductor
+Vteg teg_source 0 {vteg}
+Rteg teg_source teg 5
+Lmain teg lx 100u
+Rmain lx vsw 0.5
+
+* PHASE at 25 kHz, high for the 15 us NMOS phase, first rise at 20 us
+Vphase phase_source 0 pulse(0 {vdd} 20u 5n 5n 15u 40u)
+Rphase phase_source phase 1k
+
+* trim at its nominal value, 7
+Rtrim0 trim0 vdd 10k
+Rtrim1 trim1 vdd 10k
+Rtrim2 trim2 vdd 10k
+Rtrim3 trim3 0 10k
+
+xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3
++ trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer
+xpower vdd 0 vout vsw phase pmos_on pgate power_stage
+
+* Search logic in Icarus. The bridges switch at vdd/2 and drive vdd.
+* RST_N follows READY, after a 100 ns high start: Icarus takes no reset
+* edge from an input that is already low at time zero.
+Vinit init_source 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+atobits [phase early ready init_source] [d_phase d_early d_ready d_init] tobits
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+areset [d_ready d_init] d_rst_n resetgate
+.model resetgate d_or rise_delay=100p fall_delay=100p
+asearch [d_phase d_rst_n d_early] [d_code3 d_code2 d_code1 d_code0] search
+.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zcs_search.vvp"] delay=1n
+atolevels [d_code3 d_code2 d_code1 d_code0] [code3_drive code2_drive code1_drive code0_drive] tolevels
+.model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
+Rcode0 code0_drive code0 1k
+Rcode1 code1_drive code1 1k
+Rcode2 code2_drive code2 1k
+Rcode3 code3_drive code3 1k
+
+.save i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)
+
+.control
+set num_threads=1
+
+* The largest step follows the switch node's ringing (about 140 ns period).
+tran 5n 880u 0 20n
+
+* one 5 ns grid keeps the record small enough for the measurement
+linearize i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)
+let vdd_end = vecmax(v(vdd))
+let code = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / vdd_end
+wrdata loop.txt i(Lmain) v(pgate) v(phase) code
+.endc
+.end

@@ -1,0 +1,136 @@
+* iref: two beta-multiplier current references with shared start-up and READY
+
+.subckt iref VDD VSS IX_DAC IH_RAMP IB_CMP READY
+
+* xhp core, I_X = n*U_T*ln(8)/R_X = 40 nA
+* L = 14 um because this core's current follows the NMOS drain voltage more than the hp core's.
+* Both cores then rise 3.1% from 0.8 to 1.0 V, so I_X/I_H holds.
+XMnx1 gate_nx gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2a gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2b gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2c gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2d gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2e gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2f gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2g gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2h gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* R_X on res_xhigh_po, 8 segments of 0.35 um width
+XRx1 tail_x rx1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx2 rx1 rx2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx3 rx2 rx3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx4 rx3 rx4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx5 rx4 rx5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx6 rx5 rx6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx7 rx6 rx7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+XRx8 rx7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
+
+* PMOS mirror, W/L = 1 keeps VSG near 0.56 V at ss and 0 C
+XMpx1 gate_nx gate_px VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpx2 gate_px gate_px VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* hp core, I_H = n*U_T*ln(8)/R_H = 100 nA
+* current density of the xhp core
+XMnh1 gate_nh gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2a gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2b gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2c gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2d gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2e gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2f gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2g gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2h gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* R_H on res_high_po, 10 segments of 0.35 um width
+XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh4 rh3 rh4 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh5 rh4 rh5 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh6 rh5 rh6 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh7 rh6 rh7 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh8 rh7 rh8 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh9 rh8 rh9 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+XRh10 rh9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+
+* PMOS mirror
+XMph1 gate_nh gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMph2 gate_ph gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* output sinks, one core unit each
+XMox IX_DAC gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoh IH_RAMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMob IB_CMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* start-up
+* start is lifted by the supply ramp through Cstart and held by the keeper while READY is low.
+* It falls once both cores pull the stack down, and READY then turns the keeper off, so
+* nothing flows here after start-up.
+XCstart VDD start sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* three long keepers in series, 7 to 70 nA across the corners
+XMkeep1 keep1 READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep2 keep2 READY keep1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkeep3 start READY keep2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* stack on both cores, short L for a high threshold, 60 to 150 nA at the design currents
+XMstackx start gate_nx stack VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMstackh stack gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* injectors pull the PMOS diodes down, the xhp core's harder since its NMOS gates charge slowest
+XMinjx gate_px start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* READY window
+* I_X is copied from the NMOS side, where the outputs are, into mirror_x, since the PMOS sides
+* of the cores run ahead of their NMOS gates during start-up. window_low trips at I_X/I_H = 0.25
+* and window_high at 0.58 (0.40 nominal), so READY needs both cores near their design currents.
+* The narrow copies carry well under their width ratios, so their widths were set by simulation.
+XMcopyx mirror_x gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=14 ad=0.507 as=0.507 pd=4.08 ps=4.08
+XMmirrorx mirror_x mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlowp window_low mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlown window_low gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=10 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMhighp window_high mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhighn window_high gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=10 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* below_high = not window_high
+XMbelowp below_high window_high VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMbelown below_high window_high VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* settling delay
+* settling is held at VDD while start is high, then discharged by a copy of I_H of about 3 nA
+* from Csettle, which puts READY 23 to 44 us after the supply starts. The hp core times it because
+* it comes up without the xhp core's overshoot, which would shorten the delay just when it is needed.
+XMstartp started start VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMstartn started start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsettlep settling started VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsettlen settling gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=10 ad=0.189 as=0.189 pd=1.88 ps=1.88
+XCsettle VDD settling sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* long L limits the through current while settling passes mid-rail
+XMsettledp settled settling VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsettledn settled settling VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ready_n = not (window_low and below_high and settled)
+XMnandp1 ready_n window_low VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnandp2 ready_n below_high VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnandp3 ready_n settled VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnandn1 ready_n window_low nand1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnandn2 nand1 below_high nand2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnandn3 nand2 settled VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* READY driver
+XMreadyp READY ready_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMreadyn READY ready_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* wire load estimates
+Cw_gate_px gate_px VSS 3f
+Cw_gate_nx gate_nx VSS 5f
+Cw_gate_ph gate_ph VSS 3f
+Cw_gate_nh gate_nh VSS 5f
+Cw_tail_x tail_x VSS 2f
+Cw_tail_h tail_h VSS 2f
+Cw_start start VSS 2f
+Cw_settling settling VSS 1f
+Cw_mirror_x mirror_x VSS 1f
+Cw_window_low window_low VSS 1f
+Cw_window_high window_high VSS 1f
+Cw_ready READY VSS 5f
+
+.ends iref

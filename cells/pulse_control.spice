@@ -1,0 +1,85 @@
+* pulse_control: PHASE-fall set, STOP/CEIL/PHASE reset, break-before-make, PMOS_ON buffer
+
+.subckt pulse_control VDD VSS PHASE READY STOP CEIL RUN PMOS_ON
+
+* Break-before-make. The set edge itself is delayed, so RUN, the ramp and
+* PMOS_ON all start together and the delay drops out of the pulse width.
+* An RC of res_high_po and MIM keeps the delay within 13 to 40 ns over the
+* corners, where a starved PMOS spread it from 15 to 120 ns. PHASE high
+* empties the capacitor at once.
+xbbm_p charge PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbm_r charge slow VSS sky130_fd_pr__res_high_po w=0.35 l=165
+xbbm_c slow VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xbbm_n slow PHASE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* square up the slow edge, first stage skewed to trip low
+xsq1_p slow_b slow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsq1_n slow_b slow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsq2_p enable slow_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsq2_n enable slow_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Set pulse of 16 to 120 ns. A pulse of a few ns was stepped over by the
+* solver at a 5 ns largest step. The long PMOS only slows pw2 rising.
+xpw1_p pw1 enable VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw1_n pw1 enable VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw2_p pw2 pw1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw2_n pw2 pw1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw3_p late_b pw2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw3_n late_b pw2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* set_b = NAND(READY, enable, late_b)
+xsn_p1 set_b READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn_p2 set_b enable VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn_p3 set_b late_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn_n1 set_b READY sn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn_n2 sn1 enable sn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsn_n3 sn2 late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset_b = NOR(PHASE, STOP, CEIL), wide NMOS for a fast stop
+xrn_p1 rn1 PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn_p2 rn2 STOP rn1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn_p3 reset_b CEIL rn2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn_n1 reset_b PHASE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrn_n2 reset_b STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn_n3 reset_b CEIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RS latch. READY low also holds it reset, so a power-up state cannot start a pulse.
+* set_q = NAND(set_b, hold_b)
+xq_p1 set_q set_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_p2 set_q hold_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xq_n1 set_q set_b q1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xq_n2 q1 hold_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* hold_b = NAND(reset_b, READY, set_q)
+xh_p1 hold_b reset_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh_p2 hold_b READY VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh_p3 hold_b set_q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh_n1 hold_b reset_b h1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh_n2 h1 READY h2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh_n3 h2 set_q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* RUN buffer, drives the ramp switches and the comparator burst
+xrb_p run_b set_q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb_n run_b set_q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xr_p RUN run_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xr_n RUN run_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* on_n = NOR(run_b, PHASE), so PHASE high forces PMOS_ON low directly
+xon_p1 on1 PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_p2 on_n run_b on1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xon_n1 on_n PHASE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xon_n2 on_n run_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PMOS_ON buffer, fanout about 4 a stage into 50 fF
+xob_p on_b on_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xob_n on_b on_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo_p PMOS_ON on_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xo_n PMOS_ON on_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=7.74 ps=7.74
+
+* wire load estimates
+Cw_phase PHASE VSS 3f
+Cw_stop STOP VSS 2f
+Cw_reset reset_b VSS 1f
+Cw_run RUN VSS 5f
+Cw_pmos_on PMOS_ON VSS 5f
+
+.ends pulse_control

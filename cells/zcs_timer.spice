@@ -1,0 +1,20 @@
+* zcs_timer: the timer macro, joining the leaf blocks
+
+.subckt zcs_timer VDD VSS VOUT VSW PGATE PHASE CODE0 CODE1 CODE2 CODE3
++ TRIM0 TRIM1 TRIM2 TRIM3 PMOS_ON EARLY READY
+
+* reference and its current outputs
+xiref VDD VSS ix_dac ih_ramp ib_cmp READY iref
+
+* threshold and ramp
+xdac VDD VSS ix_dac CODE0 CODE1 CODE2 CODE3 vth dac
+xramp VDD VSS ih_ramp TRIM0 TRIM1 TRIM2 TRIM3 run ramp ceil ramp
+
+* pulse end
+xcmp VDD VSS ib_cmp ramp vth run PHASE stop comparator
+xctl VDD VSS PHASE READY stop ceil run PMOS_ON pulse_control
+
+* polarity at turn-off
+xlatch VDD VSS VSW VOUT PGATE EARLY zcs_latch
+
+.ends zcs_timer

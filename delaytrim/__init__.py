@@ -1,0 +1,1 @@
+"""Measurements and production trim of the ZCS timer."""

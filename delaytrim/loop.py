@@ -1,0 +1,146 @@
+"""Code trajectory, settling and turn-off current of the closed-loop run."""
+
+import sys
+
+import numpy as np
+
+from delaytrim import waves
+
+NAMES = ("current", "pgate", "phase", "code")
+RESET_CODE = 8
+MIN_CYCLES = 20
+MIN_TAIL = 4
+CODE_TOLERANCE = 0.1
+
+
+def pulses(table):
+    """(turn-on, turn-off) times of the power PMOS, from its real gate."""
+    time, pgate = table["time"], table["pgate"]
+    level = 0.5 * pgate.max()
+    if level < 0.2:
+        raise waves.MeasureError(f"PGATE never rises above {2 * level:.3f} V")
+    starts = waves.crossings(time, pgate, level, "fall")
+    ends = waves.crossings(time, pgate, level, "rise")
+    result = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size == 0:
+            break
+        result.append((start, later[0]))
+    return result
+
+
+def cycles(table, edges):
+    """One pulse for every PHASE-low interval from the first pulse on.
+
+    An interval counts only when the record holds its closing PHASE rise.
+    A low interval with no pulse or with two pulses stops the measurement.
+    """
+    time, phase = table["time"], table["phase"]
+    level = 0.5 * (phase.max() + phase.min())
+    if phase.max() - phase.min() < 0.3:
+        raise waves.MeasureError("PHASE does not switch")
+    falls = waves.crossings(time, phase, level, "fall")
+    rises = waves.crossings(time, phase, level, "rise")
+    if not edges:
+        raise waves.MeasureError("no PMOS pulse in the record")
+    first_on = edges[0][0]
+    chosen = []
+    for fall in falls:
+        closing = rises[rises > fall]
+        if closing.size == 0:
+            break
+        rise = closing[0]
+        if rise < first_on:
+            continue
+        inside = [edge for edge in edges if fall <= edge[0] < rise]
+        if len(inside) != 1:
+            raise waves.MeasureError(
+                f"PHASE low from {fall * 1e6:.2f} us holds {len(inside)} pulses")
+        if inside[0][1] > rise:
+            raise waves.MeasureError(f"pulse from {fall * 1e6:.2f} us runs into PHASE high")
+        chosen.append(inside[0])
+    return chosen
+
+
+def codes_at(table, times):
+    """CODE at each time, checked to be a whole number from 0 to 15."""
+    values = waves.value_at(table["time"], table["code"], times)
+    codes = np.rint(values)
+    bad = np.abs(values - codes) > CODE_TOLERANCE
+    if np.any(bad) or np.any(codes < 0) or np.any(codes > 15):
+        index = int(np.argmax(bad | (codes < 0) | (codes > 15)))
+        raise waves.MeasureError(f"CODE reads {values[index]:.3f} in cycle {index + 1}")
+    return codes.astype(int)
+
+
+def check_steps(codes):
+    """The search moves one step every cycle, except at the skipped first
+    edge after reset and where it saturates at 0 or 15."""
+    if len(codes) == 0:
+        raise waves.MeasureError("no cycles")
+    if codes[0] != RESET_CODE:
+        raise waves.MeasureError(f"first cycle runs at code {codes[0]}, not {RESET_CODE}")
+    for index in range(1, len(codes)):
+        step = codes[index] - codes[index - 1]
+        if abs(step) == 1:
+            continue
+        if step == 0 and (index == 1 or codes[index] in (0, 15)):
+            continue
+        raise waves.MeasureError(
+            f"code goes from {codes[index - 1]} to {codes[index]} "
+            f"between cycles {index} and {index + 1}")
+
+
+def settle_index(codes):
+    """Index of the first cycle from which every code lies within two
+    adjacent codes, or None when that tail is shorter than MIN_TAIL."""
+    codes = list(codes)
+    low = high = codes[-1]
+    start = len(codes) - 1
+    for index in range(len(codes) - 2, -1, -1):
+        low, high = min(low, codes[index]), max(high, codes[index])
+        if high - low > 1:
+            break
+        start = index
+    if len(codes) - start < MIN_TAIL:
+        return None
+    return start
+
+
+def analyse(table):
+    edges = cycles(table, pulses(table))
+    if len(edges) < MIN_CYCLES:
+        raise waves.MeasureError(f"{len(edges)} cycles in the record, {MIN_CYCLES} needed")
+    starts = np.array([edge[0] for edge in edges])
+    stops = np.array([edge[1] for edge in edges])
+    codes = codes_at(table, starts)
+    check_steps(codes)
+    start = settle_index(codes)
+    if start is None:
+        raise waves.MeasureError(f"the code never settles: {' '.join(map(str, codes))}")
+    currents = waves.value_at(table["time"], table["current"], stops)
+    return {
+        "codes": codes,
+        "turnoff_ma": currents * 1e3,
+        "settle_cycles": start + 1,
+        "iturnoff_ma": float(np.max(np.abs(currents[start:]))) * 1e3,
+    }
+
+
+def main():
+    try:
+        table = waves.read_table(waves.run_dir() / "loop.txt", NAMES)
+        result = analyse(table)
+    except waves.MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for index, code in enumerate(result["codes"], 1):
+        print(f"code_cycle_{index:02d} = {code}")
+    print(f"settle_cycles = {result['settle_cycles']}")
+    print(f"iturnoff_ma = {result['iturnoff_ma']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+"""Pulse widths of the whole timer at given codes, from one ngspice run."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from delaytrim import waves
+
+RAMP_US = 10.0
+FIRST_PULSE_US = 60.0
+PERIOD_US = 6.0
+LOW_US = 4.5
+EDGE_NS = 5.0
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
+
+def _pwl(points):
+    return " ".join(f"{time:.9g}u {value}" for time, value in points)
+
+
+def _phase_points(count):
+    edge = EDGE_NS / 1000
+    points = [(0, "0"), (RAMP_US, "{vdd}")]
+    for index in range(count):
+        fall = FIRST_PULSE_US + index * PERIOD_US
+        points += [(fall, "{vdd}"), (fall + edge, "0"), (fall + LOW_US, "0"), (fall + LOW_US + edge, "{vdd}")]
+    return points
+
+
+def _bit_points(codes, bit):
+    """Each code is set in the PHASE-high gap before its pulse."""
+    edge = EDGE_NS / 1000
+    points = [(0, "0")]
+    level = "0"
+    for index, code in enumerate(codes):
+        new = "{vdd}" if code >> bit & 1 else "0"
+        change = FIRST_PULSE_US + index * PERIOD_US - 1.0
+        points += [(change, level), (change + edge, new)]
+        level = new
+    return points
+
+
+def deck(codes, trim, header, netlist, root, temp=None, vdd=None):
+    """Deck text: the timer from a supply ramp, one pulse for each code."""
+    stop = FIRST_PULSE_US + len(codes) * PERIOD_US
+    lines = [f"timer pulse widths at codes {' '.join(map(str, codes))}, TRIM {trim}",
+             f".include {header}", f".include {netlist}", f".include {root}/cells/zcs_timer.spice"]
+    if temp is not None:
+        lines.append(f".temp {temp}")
+    if vdd is not None:
+        lines.append(f".param vdd={vdd}")
+    lines += [
+        "",
+        "* supplies through their source resistance",
+        f"Vsupply supply 0 PWL(0 0 {RAMP_US}u {{vdd}})",
+        "Rsupply supply vdd 10",
+        "Vout_source vout_source 0 {vout}",
+        "Rout vout_source vout 1",
+        "",
+        "* controls through 10 kOhm with 5 ns edges",
+        f"Vphase phase_source 0 PWL({_pwl(_phase_points(len(codes)))})",
+        "Rphase phase_source phase 1k",
+    ]
+    for bit in range(4):
+        lines += [f"Vcode{bit} code{bit}_source 0 PWL({_pwl(_bit_points(codes, bit))})",
+                  f"Rcode{bit} code{bit}_source code{bit} 10k"]
+    for bit in range(4):
+        level = "{vdd}" if trim >> bit & 1 else "0"
+        lines += [f"Vtrim{bit} trim{bit}_source 0 PWL(0 0 {RAMP_US}u {level})",
+                  f"Rtrim{bit} trim{bit}_source trim{bit} 10k"]
+    lines += [
+        "",
+        "* switch node held low, as between pulses",
+        "Rsw vsw 0 1k",
+        "",
+        "* power PMOS gate driver on VOUT",
+        "XMdrive_p pgate pmos_on vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "XMdrive_n pgate pmos_on 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "Cgate pgate 0 200f",
+        "",
+        "xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer",
+        "",
+        ".save v(pmos_on) v(ready)",
+        ".control",
+        "set num_threads=1",
+        f"tran 2n {stop}u uic",
+        "wrdata pulses.dat v(pmos_on) v(ready)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, name="pulses"):
+    """Runs the deck in folder and returns the width of each code's pulse in ns."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck(codes, trim, header, netlist, root, temp, vdd))
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise waves.MeasureError(f"ngspice failed in {folder}, see run.log")
+    table = waves.read_table(folder / "pulses.dat", ["pmos_on", "ready"])
+    supply = float(vdd) if vdd is not None else float(os.environ["SIGNOFF_VDD"])
+    found = [(start, width) for start, width in waves.pulses(table["time"], table["pmos_on"], supply / 2)
+             if start > FIRST_PULSE_US * 1e-6 - 0.5e-6]
+    if len(found) != len(codes):
+        raise waves.MeasureError(f"{len(found)} pulses for {len(codes)} codes in {folder}")
+    for index, (start, _) in enumerate(found):
+        expected = (FIRST_PULSE_US + index * PERIOD_US) * 1e-6
+        if not expected < start < expected + LOW_US * 1e-6:
+            raise waves.MeasureError(f"pulse {index} starts at {start * 1e6:.3f} us, outside its PHASE low")
+    return [width * 1e9 for _, width in found]
