@@ -4,9 +4,10 @@ comparator delay against ramp slope and threshold
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ibias ibias 0 100n
 
-* burst and ramps start together at 5 us, as RUN does in the timer
+* AZ high until just before the burst, as PHASE is, then burst and ramps start
+* together at 5 us, as RUN does in the timer
+Vaz az_src 0 pwl(0 0 1u {vdd} 4.95u {vdd} 4.955u 0)
 Vburst burst_src 0 pwl(0 0 5u 0 5.005u {vdd})
-Vaz az_src 0 0
 
 .subckt cmp_case VDD IBIAS BURST_SRC AZ_SRC OUT vth=0.1 slope=70e3
 Vth th_src 0 {vth}
@@ -48,6 +49,7 @@ meas tran t70 when v(out70)=half rise=1 from=5u
 meas tran t140 when v(out140)=half rise=1 from=5u
 meas tran tlow when v(outlow)=half rise=1 from=5u
 meas tran thigh when v(outhigh)=half rise=1 from=5u
+meas tran early max v(outlow) from=4.96u to=5.3u
 meas tran iidle avg i(vdd1) from=3u to=4.9u
 meas tran iburst avg i(vdd1) from=6u to=6.4u
 let td35 = (t35 - 5u - 0.1/35e3) * 1e9
@@ -62,6 +64,7 @@ echo "td_ns_70 = $&td70"
 echo "td_ns_140 = $&td140"
 echo "td_ns_low = $&tdlow"
 echo "td_ns_high = $&tdhigh"
+echo "out_early_v = $&early"
 echo "idle_ua = $&idle"
 echo "burst_ua = $&active"
 .endc

@@ -55,13 +55,14 @@ xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim
 Cearly early 0 5f
 Cready ready 0 5f
 
-* The set pulse inside pulse_control lasts a few ns, and a 5 ns step skips it.
+* gear integration, since trapezoidal steps ring on the latch nodes
 .option method=gear
 .save v(pmos_on) v(phase) v(ready) v(vdd)
 
 .control
 set num_threads=1
-tran 2n 129.5u
+* a 10 ns largest step quantizes the widths visibly
+tran 4n 129.5u
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

@@ -47,13 +47,46 @@ Rcode1 code1_drive code1 1k
 Rcode2 code2_drive code2 1k
 Rcode3 code3_drive code3 1k
 
+* Solver guard. The solver's charge tolerance does not see the small logic
+* nodes, so it stepped across the whole pulse end (comparator, pulse_control,
+* PGATE and the latch decision) in one 17 ns step, and the StrongARM settled
+* on the wrong side. XSPICE oscillators now put breakpoints every 5 ns from
+* the ramp coming within 10 mV of VTH to the end of the pulse, and every
+* 1 ns for 30 ns after PGATE starts to rise. READY keeps them off during
+* the supply ramp. The guard loads no node.
+aguard_in [%vd(xtimer.ramp xtimer.vth)] [d_near] guard_sense
+.model guard_sense adc_bridge in_low=-0.01 in_high=-0.01 rise_delay=1p fall_delay=1p
+aguard_pgate [pgate] [d_pgate_up] guard_pgate
+.model guard_pgate adc_bridge in_low=0.2 in_high=0.2 rise_delay=1p fall_delay=1p
+aguard_delay d_pgate_up d_pgate_late guard_delay
+.model guard_delay d_buffer rise_delay=30n fall_delay=1p
+aguard_end [d_near d_ready] d_coarse guard_gate
+aguard_start [d_pgate_up ~d_pgate_late d_ready] d_fine guard_gate
+.model guard_gate d_and rise_delay=1p fall_delay=1p
+aguard_level [d_coarse d_fine] [coarse fine] guard_bridge
+aguard_coarse coarse d_tick_coarse guard_coarse
+.model guard_coarse d_osc cntl_array=[0 0.3 0.4 2] freq_array=[1k 1k 100meg 100meg] rise_delay=1p fall_delay=1p
+aguard_fine fine d_tick_fine guard_fine
+.model guard_fine d_osc cntl_array=[0 0.3 0.4 2] freq_array=[1k 1k 500meg 500meg] rise_delay=1p fall_delay=1p
+aguard_out [d_tick_coarse d_tick_fine] [tick_coarse tick_fine] guard_bridge
+.model guard_bridge dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+Rcoarse coarse 0 1meg
+Rfine fine 0 1meg
+Rtick_coarse tick_coarse 0 1meg
+Rtick_fine tick_fine 0 1meg
+
+* KLU and a looser reltol save about a third of the CPU time. The pulse
+* edges move by about 5 ns against reltol 2e-3.
+.option klu reltol=3e-3
+
 .save i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)
 
 .control
 set num_threads=1
 
-* The largest step follows the switch node's ringing (about 140 ns period).
-tran 5n 880u 0 20n
+* The switch node rings at about 150 ns after each pulse and sets the step
+* there. 100 ns is the largest step in the NMOS phase.
+tran 5n 840u 0 100n
 
 * one 5 ns grid keeps the record small enough for the measurement
 linearize i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)

@@ -29,7 +29,8 @@ xpd2_n pd2 pd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=1 as=1 pd=9 ps=
 xpd3_p PGATE pd2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=140 l=0.35 nf=20 ad=20 as=20 pd=150 ps=150
 xpd3_n PGATE pd2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=10 ad=10 as=10 pd=75 ps=75
 
-* wire and pad load on the switch node
-Cw_vsw VSW VSS 0.5p
+* Wire, pad and board load. It brings VSW to about 6 pF, the top of the
+* range, where the latch sees the slowest switch-node edge.
+Cw_vsw VSW VSS 2.3p
 
 .ends power_stage

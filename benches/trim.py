@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT))
 from delaytrim import pulse_run, trim  # noqa: E402
 
 MEASURED_TRIM = 7
-N0 = float(os.environ.get("DELAYTRIM_N0", "2.6"))
 
 
 def main():
@@ -21,7 +20,7 @@ def main():
     # tester: this die at 27 C and 0.9 V
     tester = pulse_run.widths_ns(folder, [0, 15], MEASURED_TRIM, header, netlist, ROOT,
                                  temp=27, vdd=0.9, name="tester")
-    picked, predicted = trim.pick(tester[0], tester[1], MEASURED_TRIM, N0)
+    picked, predicted = trim.pick(tester[0], tester[1], MEASURED_TRIM, trim.N0)
     print(f"tester_code0_ns = {tester[0]:.2f}")
     print(f"tester_code15_ns = {tester[1]:.2f}")
     print(f"trim_code = {picked}")

@@ -79,11 +79,11 @@ XSGB3_6 VSS CODE3 ub3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.
 XSVB3_7 VTH codeb3 ub3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGB3_7 VSS CODE3 ub3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* R_L, about 0.97 MOhm in four segments
-XRL0 VTH rl1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.8
-XRL1 rl1 rl2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.8
-XRL2 rl2 rl3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.8
-XRL3 rl3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=69.8
+* R_L, 0.89 MOhm in four segments
+XRL0 VTH rl1 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=70.5
+XRL1 rl1 rl2 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=70.5
+XRL2 rl2 rl3 VSS sky130_fd_pr__res_xhigh_po w=0.69 l=70.5
+XRL3 rl3 VSS VSS sky130_fd_pr__res_xhigh_po w=0.69 l=70.5
 
 * wire load estimates
 Cw_vth VTH VSS 20f

@@ -4,8 +4,8 @@
 
 * Break-before-make. The set edge itself is delayed, so RUN, the ramp and
 * PMOS_ON all start together and the delay drops out of the pulse width.
-* An RC of res_high_po and MIM keeps the delay within 13 to 40 ns over the
-* corners, where a starved PMOS spread it from 15 to 120 ns. PHASE high
+* An RC of res_high_po and MIM keeps the delay within 12 to 42 ns over the
+* corners, where a starved PMOS spread it from 32 to 205 ns. PHASE high
 * empties the capacitor at once.
 xbbm_p charge PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbm_r charge slow VSS sky130_fd_pr__res_high_po w=0.35 l=165
@@ -35,13 +35,23 @@ xsn_n1 set_b READY sn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=
 xsn_n2 sn1 enable sn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn_n3 sn2 late_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset_b = NOR(PHASE, STOP, CEIL), wide NMOS for a fast stop
+* Pulse end. STOP or CEIL pulls end_b down at once, and the long PMOS let it
+* back up only 13 to 100 ns after both have fallen. Once RUN falls the ramp
+* empties and STOP can drop within a few ns, and a reset that short once left
+* the latch half flipped, so it fell back into a second pulse.
+xeb_p1 eb1 STOP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeb_p2 end_b CEIL eb1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeb_n1 end_b STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xeb_n2 end_b CEIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeb_c VSS end_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xend_p pulse_end end_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xend_n pulse_end end_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset_b = NOR(PHASE, pulse_end), released within a few ns of a PHASE fall
 xrn_p1 rn1 PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn_p2 rn2 STOP rn1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn_p3 reset_b CEIL rn2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn_p2 reset_b pulse_end rn1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn_n1 reset_b PHASE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrn_n2 reset_b STOP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrn_n3 reset_b CEIL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrn_n2 reset_b pulse_end VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * RS latch. READY low also holds it reset, so a power-up state cannot start a pulse.
 * set_q = NAND(set_b, hold_b)
@@ -78,6 +88,7 @@ xo_n PMOS_ON on_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87
 * wire load estimates
 Cw_phase PHASE VSS 3f
 Cw_stop STOP VSS 2f
+Cw_end_b end_b VSS 1f
 Cw_reset reset_b VSS 1f
 Cw_run RUN VSS 5f
 Cw_pmos_on PMOS_ON VSS 5f

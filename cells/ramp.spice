@@ -14,7 +14,7 @@ XMPT3 trimb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0
 XMNR runb RUN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPR runb RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* fixed input side, 40 units at about 2 nA each
+* fixed input side, 40 units in weak inversion at about 2 nA each
 XMI0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,7 +56,8 @@ XMI37 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 XMI38 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI39 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fixed output side, 45 units each 1.4 times an input unit, which sets k
+* fixed output side, 45 units of W = 1.4 um, which sets k. The narrow-width effect
+* brings k down to 1.27 from the width ratio of 1.4.
 XMO0 iout IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMO1 iout IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMO2 iout IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38

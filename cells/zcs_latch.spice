@@ -7,8 +7,9 @@
 xsn_p pgate_b PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn_n pgate_b PGATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Sample delay. An RC of res_high_po and MIM sets the 10 ns, so the decision
-* threshold in mA moves little over the corners. PGATE low empties it.
+* Sample delay, 9 ns at tt and 6 to 18 ns over the corners. An RC of
+* res_high_po and MIM sets most of it, so the decision threshold in mA moves
+* little. PGATE low empties it.
 xdl_p charge pgate_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdl_r charge slow VSS sky130_fd_pr__res_high_po w=0.35 l=70
 xdl_c slow VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -21,7 +22,7 @@ xsq2_p sample slow_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as
 xsq2_n sample slow_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Evaluation window. The long PMOS stretches it most where the latch is
-* slowest (about 20 ns at ff, 100 ns at ss and 0.8 V).
+* slowest (17 ns at ff, 33 ns at tt, 120 ns at ss and 0.8 V).
 xpw1_p pw1 sample VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpw1_n pw1 sample VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpw2_p pw2 pw1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

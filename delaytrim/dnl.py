@@ -9,6 +9,11 @@ from delaytrim.waves import MeasureError, crossings, pulses, read_table, run_dir
 COLUMNS = ["pmos_on", "phase", "ready", "vdd"]
 CODES = 16
 
+# A mean step far below the design's 133 ns means the pulses do not follow CODE
+# at all (for example every pulse cut short at its start), and the DNL and the
+# smallest step of such a record would be meaningless.
+MIN_MEAN_STEP = 10e-9
+
 
 def widths(table):
     """Width of the PMOS_ON pulse in each PHASE-low window, in seconds.
@@ -54,8 +59,8 @@ def linearity(width):
         raise MeasureError(f"{width.size} widths, expected {CODES}")
     steps = np.diff(width)
     mean = (width[-1] - width[0]) / (CODES - 1)
-    if not mean > 0:
-        raise MeasureError("the width does not grow from code 0 to code 15")
+    if not mean > MIN_MEAN_STEP:
+        raise MeasureError(f"the mean step is {mean * 1e9:.3g} ns, so the widths do not follow CODE")
     return float(np.max(np.abs(steps / mean - 1))), float(np.min(steps))
 
 

@@ -120,6 +120,8 @@ def analyse(table):
     if start is None:
         raise waves.MeasureError(f"the code never settles: {' '.join(map(str, codes))}")
     currents = waves.value_at(table["time"], table["current"], stops)
+    # Cycle 1 runs at the reset code, so a search that starts inside its
+    # final pair of codes settles in 1 cycle.
     return {
         "codes": codes,
         "turnoff_ma": currents * 1e3,

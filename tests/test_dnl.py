@@ -86,6 +86,11 @@ def test_worst_step_in_either_order(tmp_path, early, late):
     assert figures["min_step_ns"] == pytest.approx(73.33, abs=0.01)
 
 
+def test_widths_that_ignore_code(tmp_path):
+    with pytest.raises(MeasureError, match="mean step"):
+        figures_of(record(tmp_path, np.full(16, 15e-9) + np.arange(16) * 0.04e-9))
+
+
 def test_missing_pulse(tmp_path):
     widths = list(IDEAL)
     widths[5] = None
