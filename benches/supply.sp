@@ -34,10 +34,11 @@ Cgate pgate 0 200f
 
 xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer
 
+.option method=gear trtol=1 reltol=1e-4
 .save v(pmos_on) v(ready) i(Vsupply)
 .control
 set num_threads=1
-tran 5n 160u uic
+tran 5n 160u 0 100n uic
 meas tran supply_avg avg i(Vsupply) from=40u to=160u
 meas tran ready_end find v(ready) at=160u
 meas tran pulse_on when v(pmos_on)=0.4 rise=3

@@ -1,0 +1,59 @@
+Design review
+=============
+
+The plan of the timer was reviewed before design work began, by readers who had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - Typical corner, code 0. A first stage at 100 nA integrates ``gm*slope*t`` after the crossing for 220 to 280 ns, so code 0 comes out about a third long after trim, and ``t_d`` moves with the ramp slope and so with TRIM.
+     - blocks code0_after_trim
+     - The comparator's first stage is burst-biased near 1.5 uA while RUN is high. ``N0`` is 2.91 units, sized from the achieved ``t_d`` (about 113 ns at 70 mV/us). The model that will carry ``t_d`` against slope is not built yet.
+     - ``comparator`` bench (``td_ns_35``, ``td_ns_70``, ``td_ns_140``) at every corner. model_agreement is pending.
+   * - 2
+     - Code 0 at the slow and fast corners and code 15 with passives high at 70 C. The first budget left drift and supply terms out of the code-0 sum, and a linear trim met the hot drift with 5.7% steps.
+     - blocks both trim rows
+     - TRIM moves mirror units from the output side to the input side, for equal 4.2% steps, and the tester aims 0.55% short. Mirror drains follow their diodes, and the reference cores track the supply within 0.05% in ratio.
+     - ``trim`` bench at every corner at 0.8 and 1.0 V. The crossings of passives against transistors are not run yet and stand in the pending list.
+   * - 3
+     - Slow corner, 60 mV, latch sampled 60 ns after PMOS_ON falls with 3 to 6 pF on VSW. The body diode empties VSW before the sample unless more than about 0.65 mA flowed, so the settled current reaches 2 mA.
+     - costs margin, can fail zcs_current
+     - zcs_latch is clocked about 10 ns after PGATE passes mid-rail. Its StrongARM is lengthened so that the solver resolves its decision, and its window stretches at the slow corner so that a 3 mV input resolves.
+     - ``latch`` bench (``threshold_ma``) at every corner, and the ``loop`` rows.
+   * - 4
+     - Fast corner, 70 C, codes 0 to 7. The PMOS pair's source-gate drop falls to about 0.15 V, and an NMOS load at its drains pushes it into triode below 0.12 V.
+     - blocks code0_after_trim and dnl at fast
+     - The pair's drains fold into NMOS sinks held near 0.1 V.
+     - ``comparator`` bench, thresholds 0.03 to 0.2 V at every corner.
+   * - 5
+     - Any die at the slow corner. A 20 um2 pair has an offset near 4 mV, about 66 ns at code 0, and TRIM does not remove it.
+     - blocks the product on silicon
+     - Not fixed yet. The planned offset storage during the NMOS phase is not built. The comparator measured 6.9 mV of offset sigma at the slow corner in a 30-sample run, about 99 ns at code 0. AZ is used today only to collapse the first stage before each pulse.
+     - Pending (comparator offset storage), with the yield model.
+   * - 6
+     - The loop bench at every corner. Without ``vcc`` the d_cosim bridges assume 3.3 V logic, the search stays in reset at code 8, and 150 mV still passes with a dead search.
+     - blocks the loop rows and hides a dead search
+     - The bridges switch at ``vdd/2`` and drive ``vdd``. The bench prints CODE each cycle and computes settle_cycles from the trajectory, and a run that never settles fails.
+     - ``loop`` bench at 60 and 150 mV and ``tests/test_loop.py``. The planted logic fault that should be caught through it is not built yet.
+   * - 7
+     - Power-up with READY rising mid-cycle, a comparator that never trips, and a PHASE edge that switches both transistors at once.
+     - costs reliability, no locked row sees it
+     - A pulse starts only on a PHASE fall that finds READY high, READY needs both cores, a ramp ceiling ends a missed pulse, and PMOS_ON rises at least 10 ns after PHASE falls.
+     - ``powerup`` bench (PHASE running from the supply ramp) and ``ceiling`` bench (comparator held, CEIL ends the pulse).
+   * - 8
+     - A whole ``signoff run`` at the first plan's run times takes about 198 CPU-minutes, beyond 30 minutes on 8 cores.
+     - breaks the CI aim
+     - Benches save only the nodes they measure, and the loop bench places breakpoints around each pulse end so that it can take long steps elsewhere.
+     - CI's wall time, printed by ``.ci/run`` and recorded in the README.
+   * - 9
+     - Slow corner, a reference core left in its zero-current state after the 10 us supply ramp. Its leakage is flat within 1% soon after the ramp, so a settling time alone passes a dead reference, while READY stays low and the timer makes no pulse.
+     - blocks ref_startup in effect
+     - The start-up measurement fails the run unless both final currents lie between 0.5 and 2 times their design values (40 nA and 100 nA) and READY is high at the end.
+     - ``startup`` bench and ``tests/test_startup.py`` (stuck core and READY low cases).
