@@ -19,7 +19,7 @@ $(BUILD)/rtl/zcs_search.vvp: $(RTL_SOURCES)
 
 # the timer at the typical corner
 timer: setup rtl
-	$(SIGNOFF) sim signoff/delaytrim.toml dnl --corner tt
+	$(SIGNOFF) sim signoff/delaytrim.toml dnl --corner tt --samples 0
 	$(SIGNOFF) sim signoff/delaytrim.toml loop --corner tt --at vteg=0.06,0.15
 
 unit: setup

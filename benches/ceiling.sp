@@ -43,7 +43,7 @@ Cw_pmos_on pmos_on 0 20f
 
 .control
 set num_threads=1
-tran 10n 90u 0 20n
+tran 10n 90u 0 20n uic
 let half = vecmax(v(vdd)) / 2
 meas tran t_on when v(pmos_on)=$&half rise=1 from=70u
 meas tran t_off when v(pmos_on)=$&half fall=1 from=70u

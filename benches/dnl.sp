@@ -56,13 +56,14 @@ Cearly early 0 5f
 Cready ready 0 5f
 
 * Gear integration, since trapezoidal steps ring on the latch nodes. Tight tolerances
-* with long steps resolve each pulse end at a fifth of the CPU of a fixed 4 ns step.
-.option method=gear trtol=1 reltol=1e-4
+* with steps of up to 50 ns and KLU take about 65 s of CPU at tt, against 100 s for
+* a fixed 4 ns step, and move no width by more than 0.3 ns.
+.option method=gear trtol=1 reltol=2e-4 klu
 .save v(pmos_on) v(phase) v(ready) v(vdd)
 
 .control
 set num_threads=1
-tran 4n 129.5u 0 50n
+tran 4n 129.5u 0 50n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

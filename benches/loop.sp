@@ -16,8 +16,10 @@ Rteg teg_source teg 5
 Lmain teg lx 100u
 Rmain lx vsw 0.5
 
-* PHASE at 25 kHz, high for the 15 us NMOS phase, first rise at 20 us
-Vphase phase_source 0 pulse(0 {vdd} 20u 5n 5n 15u 40u)
+* PHASE at 25 kHz, high for the 15 us NMOS phase. The first fall, at 55 us,
+* comes after READY at every corner (READY rises at 23 to 45 us), so the run
+* holds 20 whole cycles.
+Vphase phase_source 0 pulse(0 {vdd} 40u 5n 5n 15u 40u)
 Rphase phase_source phase 1k
 
 * trim at its nominal value, 7
@@ -50,17 +52,25 @@ Rcode3 code3_drive code3 1k
 * Solver guard. The solver's charge tolerance does not see the small logic
 * nodes, so it stepped across the whole pulse end (comparator, pulse_control,
 * PGATE and the latch decision) in one 17 ns step, and the StrongARM settled
-* on the wrong side. XSPICE oscillators now put breakpoints every 5 ns from
-* the ramp coming within 10 mV of VTH to the end of the pulse, and every
-* 1 ns for 30 ns after PGATE starts to rise. READY keeps them off during
-* the supply ramp. The guard loads no node.
+* on the wrong side. At STOP falling, a 6 ns step flipped pulse_control's
+* RUN latch back into a second pulse. XSPICE oscillators now put breakpoints
+* every 5 ns from the ramp coming within 10 mV of VTH until 30 ns after STOP
+* and CEIL have fallen, and every 1 ns for 30 ns after PGATE starts to rise.
+* READY keeps them off during the supply ramp. The guard loads no node, and
+* it reads ramp, vth, stop and ceil inside zcs_timer by name, so a rename
+* there must be followed here.
 aguard_in [%vd(xtimer.ramp xtimer.vth)] [d_near] guard_sense
 .model guard_sense adc_bridge in_low=-0.01 in_high=-0.01 rise_delay=1p fall_delay=1p
+aguard_end_in [xtimer.stop xtimer.ceil] [d_stop d_ceil] tobits
+aguard_busy [d_near d_stop d_ceil] d_busy guard_or
+.model guard_or d_or rise_delay=1p fall_delay=1p
+aguard_hold d_busy d_busy_long guard_hold
+.model guard_hold d_buffer rise_delay=1p fall_delay=30n
 aguard_pgate [pgate] [d_pgate_up] guard_pgate
 .model guard_pgate adc_bridge in_low=0.2 in_high=0.2 rise_delay=1p fall_delay=1p
 aguard_delay d_pgate_up d_pgate_late guard_delay
 .model guard_delay d_buffer rise_delay=30n fall_delay=1p
-aguard_end [d_near d_ready] d_coarse guard_gate
+aguard_end [d_busy_long d_ready] d_coarse guard_gate
 aguard_start [d_pgate_up ~d_pgate_late d_ready] d_fine guard_gate
 .model guard_gate d_and rise_delay=1p fall_delay=1p
 aguard_level [d_coarse d_fine] [coarse fine] guard_bridge
@@ -86,7 +96,7 @@ set num_threads=1
 
 * The switch node rings at about 150 ns after each pulse and sets the step
 * there. 100 ns is the largest step in the NMOS phase.
-tran 5n 840u 0 100n
+tran 5n 842u 0 100n uic
 
 * one 5 ns grid keeps the record small enough for the measurement
 linearize i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)

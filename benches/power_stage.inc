@@ -2,12 +2,12 @@
 
 .subckt power_stage VDD VSS VOUT VSW PHASE PMOS_ON PGATE
 
-* Low-side switch, about 0.3 Ohm at 0.9 V gate drive. Per-finger widths stay
+* Low-side switch, 0.44 Ohm at 0.9 V gate drive (tt). Per-finger widths stay
 * on the kit's LVT bins. Drain junctions give most of the VSW capacitance.
 xlow VSW ngate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5005 l=0.15 nf=715
 + ad=726 as=726 pd=5212 ps=5212
 
-* High-side switch, about 1.5 Ohm at 1.0 V gate drive, body on VOUT
+* High-side switch, 4.5 Ohm at 1.0 V gate drive (tt), body on VOUT
 xhigh VSW PGATE VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.35 nf=400
 + ad=290 as=290 pd=2116 ps=2116
 

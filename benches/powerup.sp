@@ -47,7 +47,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 10n 110u
+tran 10n 110u uic
 wrdata powerup.dat v(phase) v(pmos_on) v(ready) v(vdd)
 .endc
 

@@ -38,7 +38,7 @@ raz az vdd 10k
 
 .control
 set num_threads=1
-tran 50n 300u
+tran 50n 300u uic
 wrdata startup.dat i(vix) i(vih) v(ready) v(vdd)
 meas tran iref_supply avg i(vref_supply) from=250u to=300u
 let iref_supply_na = iref_supply * 1e9

@@ -7,7 +7,7 @@
 xsn_p pgate_b PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn_n pgate_b PGATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Sample delay, 9 ns at tt and 6 to 18 ns over the corners. An RC of
+* Sample delay, 9 ns at tt and 5 to 18 ns over the corners. An RC of
 * res_high_po and MIM sets most of it, so the decision threshold in mA moves
 * little. PGATE low empties it.
 xdl_p charge pgate_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

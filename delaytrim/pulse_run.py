@@ -80,7 +80,7 @@ def deck(codes, trim, header, netlist, root, temp=None, vdd=None):
         "",
         "* Tight tolerances with long steps: at the default trtol the widths moved by 8 ns with",
         "* the largest step, and a fixed 2 ns step costs five times the CPU for the same answer.",
-        ".option method=gear trtol=1 reltol=1e-4",
+        ".option method=gear trtol=1 reltol=1e-4 klu",
         "xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer",
         "",
         ".save v(pmos_on) v(ready)",

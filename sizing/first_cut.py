@@ -12,9 +12,11 @@ UT = BOLTZMANN_OVER_Q * 300.15
 # targets
 STEP_NS = 2000 / 15
 WIDTH0_NS = 500.0
-TD_NS = 150.0
-VTH15_V = 0.17
-C_R_F = 2e-12
+# t_d from the comparator bench at tt and 70 mV/us, VTH at code 15 from the DAC at 27 C
+TD_NS = 113.0
+VTH15_V = 0.1585
+# 2 pF of MIM plus about 0.14 pF of switches, comparator input and ceiling detector
+C_R_F = 2.15e-12
 I_X = 40e-9
 I_H = 100e-9
 I_U = 10e-9
@@ -38,11 +40,11 @@ def slope_factor(device, length):
     return 1 / (UT * peak)
 
 
-def width_for(device, length, current, gm_over_id):
-    """Width that carries current at the given gm/ID (weak inversion end of the table)."""
-    rows = [row for row in table(device) if row["l_um"] == length]
-    row = min(rows, key=lambda row: abs(row["gm_over_id_per_v"] - gm_over_id) + (row["vgs_v"] < 0.1))
-    return current / row["id_per_um_a"], row["vgs_v"]
+def bias_of(device, length, width, current):
+    """|VGS| and gm/ID of a device of the given size carrying current."""
+    rows = [row for row in table(device) if row["l_um"] == length and row["vgs_v"] > 0.1]
+    row = min(rows, key=lambda row: abs(math.log(row["id_per_um_a"] * width / current)))
+    return row["vgs_v"], row["gm_over_id_per_v"]
 
 
 def resistor_length(resistance, sheet):
@@ -61,8 +63,8 @@ def main():
     mirror = (60 - TRIM_NOMINAL) / (40 + TRIM_NOMINAL)
     k = i_r / (I_H * mirror)
 
-    unit_w, unit_vgs = width_for("pfet_01v8_lvt", 16, I_U, 18)
-    ramp_w, ramp_vgs = width_for("pfet_01v8_lvt", 8, I_H / (40 + TRIM_NOMINAL), 18)
+    unit_vgs, unit_ratio = bias_of("pfet_01v8_lvt", 10, 1.0, I_U)
+    ramp_vgs, ramp_ratio = bias_of("pfet_01v8_lvt", 4, 1.0, I_H / (40 + TRIM_NOMINAL))
 
     rows = [
         ("slope factor n (nfet_01v8_lvt, L 8 um)", f"{n:.2f}"),
@@ -72,8 +74,8 @@ def main():
         ("R_L, res_xhigh_po", f"{r_l / 1e6:.3f} MOhm"),
         ("ramp slope", f"{slope / 1e3:.1f} mV/us"),
         ("I_R at TRIM 7", f"{i_r * 1e9:.0f} nA, so k = {k:.2f} on the 53/47 trim mirror"),
-        ("DAC unit (pfet, L 16 um, gm/ID 18)", f"w = {unit_w:.2f} um, |VGS| = {unit_vgs:.2f} V"),
-        ("ramp mirror unit (pfet, L 8 um)", f"w = {ramp_w:.2f} um, |VGS| = {ramp_vgs:.2f} V"),
+        ("DAC unit, pfet 1/10 at I_U", f"|VGS| = {unit_vgs:.2f} V, gm/ID = {unit_ratio:.1f} /V"),
+        ("ramp mirror input unit, pfet 1/4", f"|VGS| = {ramp_vgs:.2f} V, gm/ID = {ramp_ratio:.1f} /V"),
     ]
     for name, value in rows:
         print(f"{name:40s} {value}")

@@ -9,7 +9,7 @@ import numpy as np
 import kit
 
 DEVICES = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
-LENGTHS_UM = [0.5, 1, 2, 4, 8, 16]
+LENGTHS_UM = [0.5, 1, 2, 4, 8, 10, 16]
 WIDTH_UM = 2.0
 VDS = 0.45
 
