@@ -12,29 +12,29 @@ Rvout vout_source vout 1
 Vvsw vsw_source 0 0
 Rvsw vsw_source vsw 100
 
-* PHASE on a 5 us period, low for 3.5 us, first fall at 50 us once READY is up
-Vphase phase_source 0 pwl(0 0 10u {vdd} 50u {vdd} 50.005u 0 53.5u 0 53.505u {vdd}
-+ 55u {vdd} 55.005u 0 58.5u 0 58.505u {vdd} 60u {vdd} 60.005u 0
-+ 63.5u 0 63.505u {vdd} 65u {vdd} 65.005u 0 68.5u 0 68.505u {vdd}
-+ 70u {vdd} 70.005u 0 73.5u 0 73.505u {vdd} 75u {vdd} 75.005u 0
-+ 78.5u 0 78.505u {vdd} 80u {vdd} 80.005u 0 83.5u 0 83.505u {vdd}
-+ 85u {vdd} 85.005u 0 88.5u 0 88.505u {vdd} 90u {vdd} 90.005u 0
-+ 93.5u 0 93.505u {vdd} 95u {vdd} 95.005u 0 98.5u 0 98.505u {vdd}
-+ 100u {vdd} 100.005u 0 103.5u 0 103.505u {vdd} 105u {vdd} 105.005u 0
-+ 108.5u 0 108.505u {vdd} 110u {vdd} 110.005u 0 113.5u 0 113.505u {vdd}
-+ 115u {vdd} 115.005u 0 118.5u 0 118.505u {vdd} 120u {vdd} 120.005u 0
-+ 123.5u 0 123.505u {vdd} 125u {vdd} 125.005u 0 128.5u 0 128.505u {vdd})
+* PHASE on a 6 us period, low for 4.5 us, first fall at 50 us once READY is up.
+* The window holds the longest widths of the mismatch runs at the slow corner.
+Vphase phase_source 0 pwl(0u 0 10u {vdd} 50u {vdd} 50.005u 0 54.5u 0 54.505u {vdd}
++ 56u {vdd} 56.005u 0 60.5u 0 60.505u {vdd} 62u {vdd} 62.005u 0 66.5u 0 66.505u {vdd}
++ 68u {vdd} 68.005u 0 72.5u 0 72.505u {vdd} 74u {vdd} 74.005u 0 78.5u 0 78.505u {vdd}
++ 80u {vdd} 80.005u 0 84.5u 0 84.505u {vdd} 86u {vdd} 86.005u 0 90.5u 0 90.505u {vdd}
++ 92u {vdd} 92.005u 0 96.5u 0 96.505u {vdd} 98u {vdd} 98.005u 0 102.5u 0 102.505u {vdd}
++ 104u {vdd} 104.005u 0 108.5u 0 108.505u {vdd} 110u {vdd} 110.005u 0 114.5u 0
++ 114.505u {vdd} 116u {vdd} 116.005u 0 120.5u 0 120.505u {vdd} 122u {vdd} 122.005u 0
++ 126.5u 0 126.505u {vdd} 128u {vdd} 128.005u 0 132.5u 0 132.505u {vdd} 134u {vdd}
++ 134.005u 0 138.5u 0 138.505u {vdd} 140u {vdd} 140.005u 0 144.5u 0 144.505u {vdd})
 Rphase phase_source phase 1k
 
 * CODE counts up, each step 0.5 us into PHASE high
-Vcode0 code0_source 0 pwl(0 0 54u 0 54.005u {vdd} 59u {vdd} 59.005u 0 64u 0 64.005u {vdd} 69u {vdd}
-+ 69.005u 0 74u 0 74.005u {vdd} 79u {vdd} 79.005u 0 84u 0 84.005u {vdd} 89u {vdd}
-+ 89.005u 0 94u 0 94.005u {vdd} 99u {vdd} 99.005u 0 104u 0 104.005u {vdd} 109u {vdd}
-+ 109.005u 0 114u 0 114.005u {vdd} 119u {vdd} 119.005u 0 124u 0 124.005u {vdd})
-Vcode1 code1_source 0 pwl(0 0 59u 0 59.005u {vdd} 69u {vdd} 69.005u 0 79u 0 79.005u {vdd} 89u {vdd}
-+ 89.005u 0 99u 0 99.005u {vdd} 109u {vdd} 109.005u 0 119u 0 119.005u {vdd})
-Vcode2 code2_source 0 pwl(0 0 69u 0 69.005u {vdd} 89u {vdd} 89.005u 0 109u 0 109.005u {vdd})
-Vcode3 code3_source 0 pwl(0 0 89u 0 89.005u {vdd})
+Vcode0 code0_source 0 pwl(0u 0 55u 0 55.005u {vdd} 61u {vdd} 61.005u 0 67u 0 67.005u {vdd}
++ 73u {vdd} 73.005u 0 79u 0 79.005u {vdd} 85u {vdd} 85.005u 0 91u 0 91.005u {vdd} 97u {vdd}
++ 97.005u 0 103u 0 103.005u {vdd} 109u {vdd} 109.005u 0 115u 0 115.005u {vdd} 121u {vdd}
++ 121.005u 0 127u 0 127.005u {vdd} 133u {vdd} 133.005u 0 139u 0 139.005u {vdd})
+Vcode1 code1_source 0 pwl(0u 0 61u 0 61.005u {vdd} 73u {vdd} 73.005u 0 85u 0 85.005u {vdd}
++ 97u {vdd} 97.005u 0 109u 0 109.005u {vdd} 121u {vdd} 121.005u 0 133u 0 133.005u {vdd})
+Vcode2 code2_source 0 pwl(0u 0 73u 0 73.005u {vdd} 97u {vdd} 97.005u 0 121u 0
++ 121.005u {vdd})
+Vcode3 code3_source 0 pwl(0u 0 97u 0 97.005u {vdd})
 Rcode0 code0_source code0 10k
 Rcode1 code1_source code1 10k
 Rcode2 code2_source code2 10k
@@ -63,7 +63,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 4n 129.5u 0 50n uic
+tran 4n 145.5u 0 50n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

@@ -1,4 +1,4 @@
-loop: the timer in closed loop with the power stage and the search logic
+loop: the trimmed timer in closed loop with the power stage and the search logic
 
 .include $ROOT/cells/zcs_timer.spice
 .include $ROOT/benches/power_stage.inc
@@ -22,11 +22,20 @@ Rmain lx vsw 0.5
 Vphase phase_source 0 pulse(0 {vdd} 40u 5n 5n 15u 40u)
 Rphase phase_source phase 1k
 
-* trim at its nominal value, 7
-Rtrim0 trim0 vdd 10k
-Rtrim1 trim1 vdd 10k
-Rtrim2 trim2 vdd 10k
-Rtrim3 trim3 0 10k
+* TRIM as the tester picked it for this die, following the supply ramp
+.param trim_code=7
+.param trim_bit0={trim_code - 2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3={floor(trim_code/8)}
+Vtrim0 trim0_level 0 pwl(0 0 10u {vdd*trim_bit0})
+Vtrim1 trim1_level 0 pwl(0 0 10u {vdd*trim_bit1})
+Vtrim2 trim2_level 0 pwl(0 0 10u {vdd*trim_bit2})
+Vtrim3 trim3_level 0 pwl(0 0 10u {vdd*trim_bit3})
+Rtrim0 trim0_level trim0 10k
+Rtrim1 trim1_level trim1 10k
+Rtrim2 trim2_level trim2 10k
+Rtrim3 trim3_level trim3 10k
 
 xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3
 + trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer

@@ -11,7 +11,6 @@ FIRST_PULSE_US = 60.0
 PERIOD_US = 6.0
 LOW_US = 4.5
 EDGE_NS = 5.0
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 def _pwl(points):
@@ -98,7 +97,6 @@ def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, n
     """Runs the deck in folder and returns the width of each code's pulse in ns."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck(codes, trim, header, netlist, root, temp, vdd))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
