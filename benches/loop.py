@@ -10,10 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from delaytrim import loop, pulse_run, trim, waves  # noqa: E402
+from delaytrim import loop, pulse_run, waves  # noqa: E402
 
 DECK = ROOT / "benches/loop.sp"
-MEASURED_TRIM = 7
 
 
 def loop_deck(trim_code, vteg, header, netlist):
@@ -29,10 +28,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # tester: this die at 27 C and 0.9 V
-    tester = pulse_run.widths_ns(folder, [0, 15], MEASURED_TRIM, header, netlist, ROOT,
-                                 temp=27, vdd=0.9, name="tester")
-    picked, _ = trim.pick(tester[0], tester[1], MEASURED_TRIM, trim.N0)
+    picked, _, _ = pulse_run.tester_trim(folder, header, netlist, ROOT)
     print(f"trim_code = {picked}")
 
     # closed loop at the corner

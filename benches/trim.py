@@ -10,17 +10,12 @@ sys.path.insert(0, str(ROOT))
 
 from delaytrim import pulse_run, trim  # noqa: E402
 
-MEASURED_TRIM = 7
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # tester: this die at 27 C and 0.9 V
-    tester = pulse_run.widths_ns(folder, [0, 15], MEASURED_TRIM, header, netlist, ROOT,
-                                 temp=27, vdd=0.9, name="tester")
-    picked, predicted = trim.pick(tester[0], tester[1], MEASURED_TRIM, trim.N0)
+    picked, tester, predicted = pulse_run.tester_trim(folder, header, netlist, ROOT)
     print(f"tester_code0_ns = {tester[0]:.2f}")
     print(f"tester_code15_ns = {tester[1]:.2f}")
     print(f"trim_code = {picked}")

@@ -4,7 +4,7 @@ import os
 import subprocess
 from pathlib import Path
 
-from delaytrim import waves
+from delaytrim import trim, waves
 
 RAMP_US = 10.0
 FIRST_PULSE_US = 60.0
@@ -113,3 +113,11 @@ def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, n
         if not expected < start < expected + LOW_US * 1e-6:
             raise waves.MeasureError(f"pulse {index} starts at {start * 1e6:.3f} us, outside its PHASE low")
     return [width * 1e9 for _, width in found]
+
+
+def tester_trim(folder, header, netlist, root, measured_trim=7):
+    """The tester's step on this die: widths at codes 0 and 15 at 27 C and 0.9 V, then the
+    TRIM that delaytrim.trim picks. Returns (TRIM, tester widths, predicted widths)."""
+    tester = widths_ns(folder, [0, 15], measured_trim, header, netlist, root, temp=27, vdd=0.9, name="tester")
+    picked, predicted = trim.pick(tester[0], tester[1], measured_trim, trim.N0)
+    return picked, tester, predicted

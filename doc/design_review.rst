@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the timer was reviewed before design work began, by readers who had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table.
+Before design work began, the plan was read against the specification in independent passes that had only those two documents. Each pass worked concrete cases through the plan by hand, and the faults below were found with their failing cases. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of the timer was reviewed before design work began, by readers who had 
      - Code 0 at the slow and fast corners and code 15 with passives high at 70 C. The first budget left drift and supply terms out of the code-0 sum, and a linear trim met the hot drift with 5.7% steps.
      - blocks both trim rows
      - TRIM moves mirror units from the output side to the input side, for equal 4.2% steps, and the tester aims 0.55% short. Mirror drains follow their diodes, and the reference cores track the supply within 0.05% in ratio.
-     - ``trim`` bench at every corner at 0.8 and 1.0 V. The crossings of passives against transistors are not run yet and stand in the pending list.
+     - ``trim`` bench at every corner at 0.8 and 1.0 V (worst 2.1% at code 15 and 4.0% at code 0, both at slow). The crossings of passives against transistors are not run yet and stand in the pending list.
    * - 3
      - Slow corner, 60 mV, latch sampled 60 ns after PMOS_ON falls with 3 to 6 pF on VSW. The body diode empties VSW before the sample unless more than about 0.65 mA flowed, so the settled current reaches 2 mA.
      - costs margin, can fail zcs_current
      - zcs_latch is clocked about 10 ns after PGATE passes mid-rail. Its StrongARM is lengthened so that the solver resolves its decision, and its window stretches at the slow corner so that a 3 mV input resolves.
-     - ``latch`` bench (``threshold_ma``) at every corner, and the ``loop`` rows.
+     - ``latch`` bench (``threshold_ma``: 0.013 mA at tt, 0.10 mA at slow, -0.006 mA at fast) and the ``loop`` rows.
    * - 4
      - Fast corner, 70 C, codes 0 to 7. The PMOS pair's source-gate drop falls to about 0.15 V, and an NMOS load at its drains pushes it into triode below 0.12 V.
      - blocks code0_after_trim and dnl at fast
@@ -41,7 +41,7 @@ The plan of the timer was reviewed before design work began, by readers who had 
      - The loop bench at every corner. Without ``vcc`` the d_cosim bridges assume 3.3 V logic, the search stays in reset at code 8, and 150 mV still passes with a dead search.
      - blocks the loop rows and hides a dead search
      - The bridges switch at ``vdd/2`` and drive ``vdd``. The bench prints CODE each cycle and computes settle_cycles from the trajectory, and a run that never settles fails.
-     - ``loop`` bench at 60 and 150 mV and ``tests/test_loop.py``. The planted logic fault that should be caught through it is not built yet.
+     - ``loop`` bench at 60 and 150 mV at every corner, which prints the code of each of its 20 cycles, and ``tests/test_loop.py``. The planted logic fault that should be caught through it is not built yet.
    * - 7
      - Power-up with READY rising mid-cycle, a comparator that never trips, and a PHASE edge that switches both transistors at once.
      - costs reliability, no locked row sees it
@@ -50,8 +50,8 @@ The plan of the timer was reviewed before design work began, by readers who had 
    * - 8
      - A whole ``signoff run`` at the first plan's run times takes about 198 CPU-minutes, beyond 30 minutes on 8 cores.
      - breaks the CI aim
-     - Benches save only the nodes they measure, and the loop bench places breakpoints around each pulse end so that it can take long steps elsewhere.
-     - CI's wall time, printed by ``.ci/run`` and recorded in the README.
+     - Benches save only the nodes they measure and take long steps with tight tolerances. The loop bench places breakpoints around each pulse end so that it can take long steps elsewhere. The dnl bench runs on a 6 us period rather than 5 us, so that mismatched widths at slow are not cut by PHASE.
+     - CI's wall time, printed by ``.ci/run``: 581 s on 8 cores for the run recorded in the README.
    * - 9
      - Slow corner, a reference core left in its zero-current state after the 10 us supply ramp. Its leakage is flat within 1% soon after the ramp, so a settling time alone passes a dead reference, while READY stays low and the timer makes no pulse.
      - blocks ref_startup in effect

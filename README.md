@@ -24,7 +24,51 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit 0dfff51, 2026-12-21, in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. All are from transistor-level schematics with junction areas and estimated wire loads. No block is drawn or extracted yet, so no row is signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| code15_after_trim | at most 6% | 2.13% | slow, 1.0 V | met |
+| code0_after_trim | at most 10% | 4.00% | slow, 0.8 V | met |
+| dnl | at most 0.5 LSB | 0.010 LSB | slow | met |
+| steps_positive | at least 0 ns | 70.7 ns | slow, sample 23 of 30 | met |
+| ref_startup | at most 100 us | 42.9 us | slow | met |
+| zcs_typical | at most 2.0 mA | 1.02 mA | tt, 150 mV | met |
+| search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | met |
+| zcs_current | at most 2.0 mA | 1.14 mA | slow, 60 mV | met |
+| supply_current | at most 2.0 uA | 1.13 uA | tt, 0.8 V | met, search logic estimated |
+| model_agreement | at most 40 ns | | | not built |
+| yield (stretch) | at least 99.9% | | | not built |
+| rtl_bench, rtl_reset | 0 | | | not built |
+| flow_violations, flow_setup, flow_hold | 0 | | | not built |
+
+The project's own rows, one for each design-review case that no locked row sees:
+
+| Row | Limit | Figures (tt, slow, fast) | Status |
+|---|---|---|---|
+| comparator_delay | at most 150 ns | 113.9, 101.1, 117.3 ns | met |
+| latch_decision | -0.5 to 0.5 mA | 0.013, 0.102, -0.006 mA | met |
+| ceiling_end | 3 to 6 us | 5.62, 9.42, 3.25 us | missed at slow, pending |
+| powerup_no_early_pulse | at most 0 | 0, 0, 0 | met |
+| powerup_break_before_make | at least 10 ns | 20.1, 46.4, 11.4 ns | met |
+
+At tt the width runs from 506 ns at code 0 to 2505 ns at code 15 with TRIM 7. The trim bench picks TRIM 7 at tt, 2 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV. The supply figure is 1.08 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+
+CI took 581 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on an otherwise idle machine, took this much CPU:
+
+| Bench | CPU | Aim |
+|---|---|---|
+| loop (tester trim, then 20 cycles at 60 mV) | 250 s | 240 s, missed |
+| dnl (16 pulses) | 68 s | 60 s, missed |
+| powerup | 39 s | 60 s |
+| trim (two runs of two pulses) | 34 s | 60 s |
+| supply (0.8 V) | 33 s | 60 s |
+| ceiling | 16 s | 60 s |
+| startup | 14 s | 60 s |
+| comparator | 7 s | 60 s |
+| latch | 6 s | 60 s |
+
+Both misses stand in `signoff/pending`.
 
 ## Pins
 
@@ -62,7 +106,7 @@ The other tools are ngspice 45 (with d_cosim), Icarus Verilog and Python 3 with 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and `zcs_timer` joining them |
 | `rtl/` | `zcs_search.sv`, the sequential code search |
-| `benches/` | ngspice decks and the trim command bench |
+| `benches/` | ngspice decks, and the trim and loop command benches that run the production trim first |
 | `delaytrim/` | the production trim procedure and the measurements that the benches print |
 | `sizing/` | gm/ID tables with their sweep, the resistor temperature record and the first-cut sizing |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
