@@ -54,7 +54,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 At tt the width runs from 506 ns at code 0 to 2505 ns at code 15 with TRIM 7. The trim bench picks TRIM 7 at tt, 2 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV. The supply figure is 1.08 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 581 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on an otherwise idle machine, took this much CPU:
+CI took 581 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while up to five runs shared the 8 cores, took this much CPU:
 
 | Bench | CPU | Aim |
 |---|---|---|
@@ -85,7 +85,7 @@ Both misses stand in `signoff/pending`.
 | EARLY | out | VDD | high when the inductor current was still positive at turn-off |
 | READY | out | VDD | both reference cores settled |
 
-A pulse starts only on a PHASE fall that finds READY high. PMOS_ON rises at least 10 ns after PHASE falls and is held low while PHASE is high. A ceiling on the ramp ends any pulse that the comparator misses after about 5 us.
+A pulse starts only on a PHASE fall that finds READY high. PMOS_ON rises at least 10 ns after PHASE falls and is held low while PHASE is high. A ceiling on the ramp ends any pulse that the comparator misses, after 5.6 us at tt (3.3 us at fast and 9.4 us at slow, which is still open).
 
 ## Using it
 
