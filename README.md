@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit 0dfff51, 2026-12-21, in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. All are from transistor-level schematics with junction areas and estimated wire loads. No block is drawn or extracted yet, so no row is signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit a8f8216, 2026-12-22 (UTC), in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. All are from transistor-level schematics with junction areas and estimated wire loads. No block is drawn or extracted yet, so no row is signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 At tt the width runs from 506 ns at code 0 to 2505 ns at code 15 with TRIM 7. The trim bench picks TRIM 7 at tt, 2 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV. The supply figure is 1.08 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 581 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while up to five runs shared the 8 cores, took this much CPU:
+CI took 652 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while up to five runs shared the 8 cores, took this much CPU:
 
 | Bench | CPU | Aim |
 |---|---|---|

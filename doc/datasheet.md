@@ -2,7 +2,7 @@
 
 The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay of 11 to 46 ns, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. The search logic moves CODE one step up on EARLY and one step down otherwise at each PHASE rise.
 
-All figures here are from transistor-level schematics with estimated wire loads, in the run recorded in the README's results (CI on commit 0dfff51), unless a block testbench is named. No block is drawn or extracted yet.
+All figures here are from transistor-level schematics with estimated wire loads, in the run recorded in the README's results (CI on commit a8f8216), unless a block testbench is named. No block is drawn or extracted yet.
 
 ## Pulse width
 
