@@ -4,8 +4,8 @@
 
 * Break-before-make. The set edge itself is delayed, so RUN, the ramp and
 * PMOS_ON all start together and the delay drops out of the pulse width.
-* An RC of res_high_po and MIM keeps the delay within 12 to 42 ns over the
-* corners, where a starved PMOS spread it from 32 to 205 ns. PHASE high
+* An RC of res_high_po and MIM keeps PHASE to PMOS_ON within 11 to 46 ns over
+* the corners, where a starved PMOS spread it from 32 to 205 ns. PHASE high
 * empties the capacitor at once.
 xbbm_p charge PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbm_r charge slow VSS sky130_fd_pr__res_high_po w=0.35 l=165
