@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 from delaytrim import loop, pulse_run, waves  # noqa: E402
 
 DECK = ROOT / "benches/loop.sp"
+SEARCH = ROOT / "build/rtl/zcs_search.vvp"
 
 
 def loop_deck(trim_code, vteg, header, netlist):
@@ -34,6 +36,9 @@ def main():
     # closed loop at the corner
     run = folder / "loop"
     run.mkdir(exist_ok=True)
+    if not SEARCH.is_file():
+        raise waves.MeasureError(f"{SEARCH} is missing: run make rtl")
+    shutil.copy(SEARCH, run / SEARCH.name)
     (run / "run.sp").write_text(loop_deck(picked, os.environ["SIGNOFF_VTEG"], header, netlist))
     with open(run / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
