@@ -193,18 +193,59 @@ XSIDLE iout runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * reset
 XSRST RAMP runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* C_R, 2.0 pF
-XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* C_R, 1.9 pF, with the ceiling tap making up the 2.0 pF of the first cut
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
 
-* ceiling detector, one unit current against a long NMOS on the ramp
-XMCP ceild IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCN ceild RAMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNC CEIL ceild VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC CEIL ceild VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Ceiling detector. A threshold on the ramp itself would follow a MOS threshold,
+* so a share of the ramp, from a capacitive tap, is compared with a level made by
+* ramp-mirror units in res_xhigh_po. Both then scale as current times R over
+* C_R, and the ceiling lands near 1.7 times the code-15 width at every corner.
+* The comparator and the level draw current only while RUN is high.
+
+* tap of 0.59, reset with the ramp; its 0.1 pF load is part of C_R
+XCtap_top RAMP tap sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCtap_bottom tap VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XSTAP tap runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* level, about 0.13 V at tt from 40 units into 3.5 MOhm
+XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XSLV level runb level_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRLV1 level lv1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV2 lv1 lv2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV3 lv2 lv3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV4 lv3 lv4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV5 lv4 lv5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV6 lv5 lv6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV7 lv6 lv7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+XRLV8 lv7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
+
+* comparator, PMOS pair on a 60 nA tail, which slews cd2 in about 100 ns
+XMCT ctail_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSCT ctail runb ctail_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCA cd1 tap ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCB cd2 level ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCL1 cd1 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCL2 cd2 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* held low between pulses, so that CEIL is low at every PHASE fall
+XMCR cd2 runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Second stage. cd2 swings only up to the tail, 0.4 V at the fast corner, so it
+* drives a small NMOS against a few nA rather than an inverter.
+XMC2N ceil_o cd2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2P ceil_o IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMCIP CEIL ceil_o VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCIN CEIL ceil_o VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 Cw_ibias IBIAS VSS 20f
 Cw_iout iout VSS 20f
 Cw_ramp RAMP VSS 10f
+Cw_tap tap VSS 2f
+Cw_level level VSS 5f
+Cw_cd2 cd2 VSS 2f
+Cw_ceil_o ceil_o VSS 2f
 
 .ends ramp
