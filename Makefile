@@ -6,7 +6,7 @@ BUILD := build
 RTL_SOURCES := rtl/zcs_search.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl timer test unit signoff sizing plots clean
+.PHONY: setup rtl timer test unit signoff sizing plots convergence crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -41,6 +41,16 @@ sizing:
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# records made outside CI, each written to doc/ by its script
+convergence: rtl
+	$(PYTHON) verify/convergence.py
+
+crossings: rtl
+	$(PYTHON) verify/crossings.py
+
+mismatch: rtl
+	$(PYTHON) verify/mismatch.py
 
 clean:
 	rm -rf $(BUILD)

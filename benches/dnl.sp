@@ -55,16 +55,19 @@ xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim
 Cearly early 0 5f
 Cready ready 0 5f
 
-* Gear integration, since trapezoidal steps ring on the latch nodes. Tight tolerances
-* with steps of up to 50 ns and KLU take about 68 s of CPU at tt, against 100 s for
-* a fixed 4 ns step. Widths agree within 0.3 ns with reltol=1e-4, and the same
-* settings in the trim runs agree within 1 ns with a fixed 2 ns trapezoidal step.
-.option method=gear trtol=1 reltol=2e-4 klu
+* breakpoints at the pulse edges
+.include $ROOT/benches/solver_guard.inc
+xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil 0 pgate phase ready solver_guard end_tick=2n
+
+* Gear integration, since trapezoidal steps ring on the latch nodes. With the
+* guard, default tolerances and steps of up to 100 ns give every width within
+* 1 ns of a run at a fixed 0.5 ns step (doc/convergence.md).
+.option method=gear klu
 .save v(pmos_on) v(phase) v(ready) v(vdd)
 
 .control
 set num_threads=1
-tran 4n 145.5u 0 50n uic
+tran 4n 145.5u 0 100n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

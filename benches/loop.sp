@@ -50,7 +50,9 @@ atobits [phase early ready init_source] [d_phase d_early d_ready d_init] tobits
 areset [d_ready d_init] d_rst_n resetgate
 .model resetgate d_or rise_delay=100p fall_delay=100p
 asearch [d_phase d_rst_n d_early] [d_code3 d_code2 d_code1 d_code0] search
-.model search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/zcs_search.vvp"] delay=1n
+* ngspice lowercases the netlist, quoted paths too, so the compiled search is
+* copied into the run folder and named there without a folder.
+.model search d_cosim simulation="ivlng" sim_args=["zcs_search.vvp"] delay=1n
 atolevels [d_code3 d_code2 d_code1 d_code0] [code3_drive code2_drive code1_drive code0_drive] tolevels
 .model tolevels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
 Rcode0 code0_drive code0 1k
@@ -58,41 +60,9 @@ Rcode1 code1_drive code1 1k
 Rcode2 code2_drive code2 1k
 Rcode3 code3_drive code3 1k
 
-* Solver guard. The solver's charge tolerance does not see the small logic
-* nodes, so it stepped across the whole pulse end (comparator, pulse_control,
-* PGATE and the latch decision) in one 17 ns step, and the StrongARM settled
-* on the wrong side. At STOP falling, a 6 ns step flipped pulse_control's
-* RUN latch back into a second pulse. XSPICE oscillators now put breakpoints
-* every 5 ns from the ramp coming within 10 mV of VTH until 30 ns after STOP
-* and CEIL have fallen, and every 1 ns for 30 ns after PGATE starts to rise.
-* READY keeps them off during the supply ramp. The guard loads no node, and
-* it reads ramp, vth, stop and ceil inside zcs_timer by name, so a rename
-* there must be followed here.
-aguard_in [%vd(xtimer.ramp xtimer.vth)] [d_near] guard_sense
-.model guard_sense adc_bridge in_low=-0.01 in_high=-0.01 rise_delay=1p fall_delay=1p
-aguard_end_in [xtimer.stop xtimer.ceil] [d_stop d_ceil] tobits
-aguard_busy [d_near d_stop d_ceil] d_busy guard_or
-.model guard_or d_or rise_delay=1p fall_delay=1p
-aguard_hold d_busy d_busy_long guard_hold
-.model guard_hold d_buffer rise_delay=1p fall_delay=30n
-aguard_pgate [pgate] [d_pgate_up] guard_pgate
-.model guard_pgate adc_bridge in_low=0.2 in_high=0.2 rise_delay=1p fall_delay=1p
-aguard_delay d_pgate_up d_pgate_late guard_delay
-.model guard_delay d_buffer rise_delay=30n fall_delay=1p
-aguard_end [d_busy_long d_ready] d_coarse guard_gate
-aguard_start [d_pgate_up ~d_pgate_late d_ready] d_fine guard_gate
-.model guard_gate d_and rise_delay=1p fall_delay=1p
-aguard_level [d_coarse d_fine] [coarse fine] guard_bridge
-aguard_coarse coarse d_tick_coarse guard_coarse
-.model guard_coarse d_osc cntl_array=[0 0.3 0.4 2] freq_array=[1k 1k 100meg 100meg] rise_delay=1p fall_delay=1p
-aguard_fine fine d_tick_fine guard_fine
-.model guard_fine d_osc cntl_array=[0 0.3 0.4 2] freq_array=[1k 1k 500meg 500meg] rise_delay=1p fall_delay=1p
-aguard_out [d_tick_coarse d_tick_fine] [tick_coarse tick_fine] guard_bridge
-.model guard_bridge dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
-Rcoarse coarse 0 1meg
-Rfine fine 0 1meg
-Rtick_coarse tick_coarse 0 1meg
-Rtick_fine tick_fine 0 1meg
+* breakpoints at the pulse edges, held while STOP is high
+.include $ROOT/benches/solver_guard.inc
+xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=5n
 
 * KLU and a looser reltol save about a third of the CPU time. The pulse
 * edges move by about 5 ns against reltol 2e-3.

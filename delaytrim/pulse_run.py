@@ -12,6 +12,16 @@ PERIOD_US = 6.0
 LOW_US = 4.5
 EDGE_NS = 5.0
 
+# The bench's own solver settings, and the fine fixed step that they are checked against.
+SOLVER = {
+    "bench": ["* breakpoints at the pulse edges",
+              ".include {root}/benches/solver_guard.inc",
+              "xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil 0 pgate phase ready solver_guard end_tick=2n",
+              ".option method=gear klu"],
+    "reference": [".option method=gear reltol=1e-4 klu"],
+}
+STEPS = {"bench": ("4n", "100n"), "reference": ("0.5n", "0.5n")}
+
 
 def _pwl(points):
     return " ".join(f"{time:.9g}u {value}" for time, value in points)
@@ -39,8 +49,9 @@ def _bit_points(codes, bit):
     return points
 
 
-def deck(codes, trim, header, netlist, root, temp=None, vdd=None):
-    """Deck text: the timer from a supply ramp, one pulse for each code."""
+def deck(codes, trim, header, netlist, root, temp=None, vdd=None, solver="bench"):
+    """Deck text: the timer from a supply ramp, one pulse for each code, with the bench's
+    solver settings or the fine fixed-step reference."""
     stop = FIRST_PULSE_US + len(codes) * PERIOD_US
     lines = [f"timer pulse widths at codes {' '.join(map(str, codes))}, TRIM {trim}",
              f".include {header}", f".include {netlist}", f".include {root}/cells/zcs_timer.spice"]
@@ -77,15 +88,14 @@ def deck(codes, trim, header, netlist, root, temp=None, vdd=None):
         "XMdrive_n pgate pmos_on 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "Cgate pgate 0 200f",
         "",
-        "* Tight tolerances with long steps: at the default trtol the widths moved by 8 ns with",
-        "* the largest step, and a fixed 2 ns step costs five times the CPU for the same answer.",
-        ".option method=gear trtol=1 reltol=1e-4 klu",
         "xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer",
+        "",
+        *(line.format(root=root) for line in SOLVER[solver]),
         "",
         ".save v(pmos_on) v(ready)",
         ".control",
         "set num_threads=1",
-        f"tran 4n {stop}u 0 50n uic",
+        "tran {} {}u 0 {} uic".format(STEPS[solver][0], stop, STEPS[solver][1]),
         "wrdata pulses.dat v(pmos_on) v(ready)",
         ".endc",
         ".end",
@@ -93,11 +103,11 @@ def deck(codes, trim, header, netlist, root, temp=None, vdd=None):
     return "\n".join(lines) + "\n"
 
 
-def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, name="pulses"):
+def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, name="pulses", solver="bench"):
     """Runs the deck in folder and returns the width of each code's pulse in ns."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(codes, trim, header, netlist, root, temp, vdd))
+    (folder / "run.sp").write_text(deck(codes, trim, header, netlist, root, temp, vdd, solver))
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:

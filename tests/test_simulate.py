@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "verify"))
+import simulate  # noqa: E402
+
+OUTPUT = """dnl fast_cold: width_ns_00=407.43, width_ns_01=510.61, dnl_max_lsb=0.015553
+dnl slow: width_ns_00=603.42, width_ns_01=759.85, dnl_max_lsb=0.013423
+Not a sign-off. Schematic of iref; runs in build/x
+"""
+
+
+def test_figures_of_one_corner():
+    assert simulate.figures(OUTPUT, "dnl", "slow") == {"width_ns_00": 603.42, "width_ns_01": 759.85,
+                                                        "dnl_max_lsb": 0.013423}
+    assert simulate.figures(OUTPUT, "dnl", "fast_cold")["width_ns_01"] == 510.61
+
+
+def test_missing_bench_or_corner_fails():
+    with pytest.raises(simulate.RunError):
+        simulate.figures(OUTPUT, "dnl", "tt")
+    with pytest.raises(simulate.RunError):
+        simulate.figures(OUTPUT, "trim", "slow")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(simulate.RunError):
+        simulate.figures("dnl slow: width_ns_00=603.42, broken\n", "dnl", "slow")
+    with pytest.raises(simulate.RunError):
+        simulate.figures("dnl slow: width_ns_00=six\n", "dnl", "slow")
+
+
+def test_config_round_trip(tmp_path, monkeypatch):
+    import tomllib
+    corner = dict(simulate.locked_corners()["slow"], name="slow_copy")
+    path = simulate.write_config("test_round_trip", [corner], [{"name": "x", "deck": "benches/x.sp", "minutes": 5}])
+    try:
+        loaded = tomllib.loads(path.read_text())
+    finally:
+        path.unlink()
+    assert loaded["corner"][0]["name"] == "slow_copy" and loaded["corner"][0]["params"] == {"vout": 1.0}
+    assert loaded["bench"][0] == {"name": "x", "deck": "benches/x.sp", "minutes": 5}
+    assert loaded["library"]["cells"] == tomllib.loads(simulate.PROJECT_CONFIG.read_text())["library"]["cells"]

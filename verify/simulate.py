@@ -1,0 +1,84 @@
+"""signoff sim runs outside CI: a configuration written under build/ with its own corners and benches."""
+
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PROJECT_CONFIG = ROOT / "signoff/delaytrim.toml"
+LIMITS = ROOT / "signoff/delaytrim.limits.toml"
+
+
+class RunError(RuntimeError):
+    """A run that gave no trustworthy figures."""
+
+
+def locked_corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def project_benches():
+    return {bench["name"]: bench for bench in tomllib.loads(PROJECT_CONFIG.read_text())["bench"]}
+
+
+def _value(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, list):
+        return "[" + ", ".join(_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {_value(item)}" for key, item in value.items()) + "}"
+    return repr(value)
+
+
+def write_config(name, corners, benches):
+    """A kind-models configuration with the project's cells, these corners and these benches."""
+    project = tomllib.loads(PROJECT_CONFIG.read_text())
+    lines = ['kind = "models"', 'kit = "sky130"', "", "[models]",
+             f'no_liberty = "{name}: runs outside CI, no rows"', "", "[library]"]
+    lines += [f"{key} = {_value(value)}" for key, value in project["library"].items()]
+    for cell in project.get("cell", []):
+        lines += ["", "[[cell]]"] + [f"{key} = {_value(value)}" for key, value in cell.items()]
+    for corner in corners:
+        lines += ["", "[[corner]]"] + [f"{key} = {_value(value)}" for key, value in corner.items()]
+    for bench in benches:
+        lines += ["", "[[bench]]"] + [f"{key} = {_value(value)}" for key, value in bench.items()]
+    path = ROOT / "build/verify" / f"{name}.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+LINE = re.compile(r"^(\S+) (\S+): (.*)$")
+
+
+def figures(text, bench, corner):
+    """The name = value figures that signoff sim printed for one bench at one corner."""
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if match and match[1] == bench and match[2] == corner:
+            found = {}
+            for item in match[3].split(", "):
+                key, equals, value = item.partition("=")
+                if not equals:
+                    raise RunError(f"{bench} at {corner}: unparsed figure {item!r}")
+                try:
+                    found[key.strip()] = float(value)
+                except ValueError:
+                    raise RunError(f"{bench} at {corner}: {key} = {value!r} is not a number") from None
+            return found
+    raise RunError(f"no figures for {bench} at {corner}")
+
+
+def run(config, bench, corner, out, extra=()):
+    """signoff sim of one bench at one corner, in its own folder. Returns its figures and its output."""
+    command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out), "-j", "1", *extra]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (Path(out).parent / f"{Path(out).name}.log").write_text(text)
+    if done.returncode != 0:
+        raise RunError(f"{' '.join(command)} exited {done.returncode}:\n{text[-2000:]}")
+    return figures(text, bench, corner), text
