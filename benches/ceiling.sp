@@ -35,6 +35,11 @@ xload_p load_out pmos_on vout vout sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.2
 xload_n load_out pmos_on 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw_pmos_on pmos_on 0 20f
 
+* Breakpoints at the pulse start, where a 16 ns step at fs flipped pulse_control's
+* latch back at the end of its set pulse, and every 10 ns while the ramp is above VTH.
+.include $ROOT/benches/solver_guard.inc
+xguard ramp vth stop ceil 0 load_out phase ready solver_guard end_tick=10n hold_tick=10n
+
 * Gear integration: with trapezoidal steps PMOS_ON rang by 0.1 V from step
 * to step and the measurement caught a false fall.
 .option method=gear

@@ -55,9 +55,9 @@ xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim
 Cearly early 0 5f
 Cready ready 0 5f
 
-* breakpoints at the pulse edges
+* breakpoints at the pulse edges, held while STOP is high
 .include $ROOT/benches/solver_guard.inc
-xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil 0 pgate phase ready solver_guard end_tick=2n
+xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=5n
 
 * Gear integration, since trapezoidal steps ring on the latch nodes. With the
 * guard, default tolerances and steps of up to 100 ns give every width within

@@ -62,7 +62,7 @@ Rcode3 code3_drive code3 1k
 
 * breakpoints at the pulse edges, held while STOP is high
 .include $ROOT/benches/solver_guard.inc
-xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=5n
+xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=5n hold_tick=5n
 
 * KLU and a looser reltol save about a third of the CPU time. The pulse
 * edges move by about 5 ns against reltol 2e-3.

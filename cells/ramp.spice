@@ -208,10 +208,10 @@ XCtap_bottom tap VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XSTAP tap runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level, about 0.13 V at tt from 40 units into 3.5 MOhm
-XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
+XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
+XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
+XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
 XSLV level runb level_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRLV1 level lv1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV2 lv1 lv2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
@@ -229,8 +229,16 @@ XMCA cd1 tap ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMCB cd2 level ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCL1 cd1 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCL2 cd2 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* held low between pulses, so that CEIL is low at every PHASE fall
-XMCR cd2 runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Blanking. cd2 is held low between pulses and for about 0.5 us after RUN rises,
+* because the mirror's diode starts from zero with the tail and let cd2 jump past
+* the second stage's trip at fs. The level settles within 0.2 us.
+XMBL blank_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSBL blank runb blank_src VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBL blank VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMBR blank runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBIP blank_b blank VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMBIN blank_b blank VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCR cd2 blank_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Second stage. cd2 swings only up to the tail, 0.4 V at the fast corner, so it
 * drives a small NMOS against a few nA rather than an inverter.
@@ -247,5 +255,6 @@ Cw_tap tap VSS 2f
 Cw_level level VSS 5f
 Cw_cd2 cd2 VSS 2f
 Cw_ceil_o ceil_o VSS 2f
+Cw_blank blank VSS 2f
 
 .ends ramp

@@ -25,6 +25,13 @@ def test_missing_bench_or_corner_fails():
         simulate.figures(OUTPUT, "trim", "slow")
 
 
+def test_figure_printed_twice_gives_its_range():
+    found = simulate.figures("latch tt: toff=6.3715e-08..6.3719e-08, threshold_ma=0.013\n", "latch", "tt")
+    assert found == {"toff": (6.3715e-08, 6.3719e-08), "threshold_ma": 0.013}
+    with pytest.raises(simulate.RunError):
+        simulate.figures("latch tt: toff=6.3e-08..late\n", "latch", "tt")
+
+
 def test_garbled_figure_fails():
     with pytest.raises(simulate.RunError):
         simulate.figures("dnl slow: width_ns_00=603.42, broken\n", "dnl", "slow")

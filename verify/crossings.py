@@ -97,10 +97,12 @@ def main():
                     cells.append("no figure")
                     misses.append(f"{name} at {corner['name']}: {figure} was not printed")
                     continue
-                met = (low is None or value >= low) and (high is None or value <= high)
-                cells.append(f"{value:.4g}" + ("" if met else " (missed)"))
+                ends = value if isinstance(value, tuple) else (value,)
+                shown = " to ".join(f"{end:.4g}" for end in ends)
+                met = all((low is None or end >= low) and (high is None or end <= high) for end in ends)
+                cells.append(shown + ("" if met else " (missed)"))
                 if not met:
-                    misses.append(f"{name} at {corner['name']}: {value:.4g} against {limit}")
+                    misses.append(f"{name} at {corner['name']}: {shown} against {limit}")
             lines.append(f"| {block} | {bench} | {name} | {limit} | " + " | ".join(cells) + " |")
     lines += ["", "Misses: " + ("none." if not misses else ""), ""] + [f"- {miss}" for miss in misses]
     RECORD.write_text("\n".join(lines) + "\n")

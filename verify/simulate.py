@@ -55,8 +55,18 @@ def write_config(name, corners, benches):
 LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
+def _number(text, bench, corner, key):
+    try:
+        return float(text)
+    except ValueError:
+        raise RunError(f"{bench} at {corner}: {key} = {text!r} is not a number") from None
+
+
 def figures(text, bench, corner):
-    """The name = value figures that signoff sim printed for one bench at one corner."""
+    """The name = value figures that signoff sim printed for one bench at one corner.
+
+    A figure that the run printed more than once comes as (least, greatest).
+    """
     for line in text.splitlines():
         match = LINE.match(line)
         if match and match[1] == bench and match[2] == corner:
@@ -65,10 +75,12 @@ def figures(text, bench, corner):
                 key, equals, value = item.partition("=")
                 if not equals:
                     raise RunError(f"{bench} at {corner}: unparsed figure {item!r}")
-                try:
-                    found[key.strip()] = float(value)
-                except ValueError:
-                    raise RunError(f"{bench} at {corner}: {key} = {value!r} is not a number") from None
+                key = key.strip()
+                low, dots, high = value.partition("..")
+                if dots:
+                    found[key] = (_number(low, bench, corner, key), _number(high, bench, corner, key))
+                else:
+                    found[key] = _number(value, bench, corner, key)
             return found
     raise RunError(f"no figures for {bench} at {corner}")
 
