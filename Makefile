@@ -1,12 +1,14 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT ?= klayout
 SIGNOFF ?= signoff
 BUILD := build
 
 RTL_SOURCES := rtl/zcs_search.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl timer test unit signoff sizing plots clean
+.PHONY: setup rtl layout layout_image timer test unit signoff sizing plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,15 +19,25 @@ $(BUILD)/rtl/zcs_search.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s zcs_search -o $@ $^
 
+layout: $(BUILD)/gds/dac.gds
+
+$(BUILD)/gds/dac.gds: layout/dac.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) layout/dac.py $@
+
+# regenerates the committed picture of the DAC
+layout_image: layout
+	$(KLAYOUT) -zz -r layout/image.py -rd gds=$(BUILD)/gds/dac.gds -rd png=doc/img/dac_layout.png
+
 # the timer at the typical corner
-timer: setup rtl
+timer: setup rtl layout
 	$(SIGNOFF) sim signoff/delaytrim.toml dnl --corner tt --samples 0
 	$(SIGNOFF) sim signoff/delaytrim.toml loop --corner tt --at vteg=0.06,0.15
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
