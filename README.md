@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit a8f8216, 2026-12-22 (UTC), in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. All are from transistor-level schematics with junction areas and estimated wire loads. No block is drawn or extracted yet, so no row is signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit a8f8216, 2026-12-22 (UTC), in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. At that commit no block was drawn, so all are from transistor-level schematics with junction areas and estimated wire loads, and no row was signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -70,6 +70,22 @@ CI took 652 s of wall time on 8 cores against the 30-minute aim. One run of each
 
 Both misses stand in `signoff/pending`.
 
+## The drawn DAC
+
+The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writes `build/gds/dac.gds`, a block of 79.4 by 47.0 um. Its PMOS sources form one array of 27 diffusion columns through two gate rows of IBIAS. Each bit's units, the three N0 composites and the eight strings of the bias diode lie symmetrically about the array's centre, and two dummy columns close each end. The steering switches, one pair for each bit and for N0, and the code inverters sit beside the array. R_L's four segments lie under it, each between two dummy segments. An n-tap ring ties the well to VDD and a p-tap ring around the block is VSS.
+
+![DAC layout](doc/img/dac_layout.png)
+
+Every bench that holds the DAC simulates its capacitance-only extraction. `signoff run signoff/dac.toml` signs off its DRC, LVS and extraction, a row of its own on the threshold's steps at static codes, and a planted layout fault. These figures come from single `signoff sim` runs without mismatch:
+
+| Figure | Corner | Extracted DAC | DAC schematic |
+|---|---|---|---|
+| width at code 0 (dnl) | tt | 505.2 ns | 505.4 ns |
+| width at code 15 (dnl) | tt | 2416.9 ns | 2418.4 ns |
+| dnl_max_lsb (dnl) | tt | 0.0079 LSB | 0.0068 LSB |
+| dnl_max_lsb (dnl) | slow | 0.0107 LSB | 0.0098 LSB |
+| vth_dnl_lsb (dac_steps) | tt, slow, fast | 0.0045, 0.0053, 0.0029 LSB | 0.0006 LSB at tt |
+
 ## Pins
 
 | Pin | Direction | Level | Function |
@@ -105,6 +121,7 @@ The other tools are ngspice 45 (with d_cosim), Icarus Verilog and Python 3 with 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and `zcs_timer` joining them |
+| `layout/` | the DAC's layout script and the script that draws its picture |
 | `rtl/` | `zcs_search.sv`, the sequential code search |
 | `benches/` | ngspice decks, and the trim and loop command benches that run the production trim first |
 | `delaytrim/` | the production trim procedure and the measurements that the benches print |
