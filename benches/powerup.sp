@@ -20,6 +20,14 @@ XNphase1 phase_b phase_in 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 
 XPphase2 phase phase_b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XNphase2 phase phase_b 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* Early PHASE lows. While VDD is under 0.5 V the buffer above is too weak to pull PHASE
+* down in time, so a kit NMOS pulls it low from 2.6 to 3.2, 3.8 to 5.0 and 5.3 to 5.9 us.
+* These falls come while READY still follows the start-up (VDD near 0.2 to 0.45 V at the
+* three corners), and none may start a pulse.
+vpull pull_gate 0 pwl(0 0 2.6u 0 2.605u {vout} 3.2u {vout} 3.205u 0 3.8u 0 3.805u {vout}
++ 5u {vout} 5.005u 0 5.3u 0 5.305u {vout} 5.9u {vout} 5.905u 0)
+XNpull phase pull_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * CODE 8 and TRIM 7 through 10k
 rcode0 code0 0 10k
 rcode1 code1 0 10k

@@ -12,9 +12,10 @@ Cready ready 0 5f
 * real loads, idle between pulses: CODE 8, TRIM 7, RUN low, offset storage on
 vix dac_bias ix 0
 vih ramp_bias ih 0
+vib comparator_bias ib 0
 xdac vdd 0 dac_bias code0 code1 code2 code3 vth dac
 xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ramp
-xcmp vdd 0 ib ramp vth run az stop comparator
+xcmp vdd 0 comparator_bias ramp vth run az stop comparator
 Cstop stop 0 5f
 Cceil ceil 0 5f
 
@@ -34,12 +35,12 @@ raz az vdd 10k
 * recorded current alternate by several percent from step to step at the slow corner.
 .option method=gear
 
-.save i(vix) i(vih) v(ready) v(vdd) i(vref_supply)
+.save i(vix) i(vih) i(vib) v(ready) v(vdd) i(vref_supply)
 
 .control
 set num_threads=1
 tran 50n 300u uic
-wrdata startup.dat i(vix) i(vih) v(ready) v(vdd)
+wrdata startup.dat i(vix) i(vih) i(vib) v(ready) v(vdd)
 meas tran iref_supply avg i(vref_supply) from=250u to=300u
 let iref_supply_na = iref_supply * 1e9
 echo "iref_supply_na = $&iref_supply_na"

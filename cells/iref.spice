@@ -96,13 +96,15 @@ XMbelown below_high window_high VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 a
 
 * settling delay
 * settling is held at VDD while start is high, then discharged by a copy of I_H of about 3 nA
-* from Csettle, which puts READY 23 to 44 us after the supply starts. The hp core times it because
+* from Csettle, which puts READY 35 to 71 us after the supply starts. The hp core times it because
 * it comes up without the xhp core's overshoot, which would shorten the delay just when it is needed.
+* Csettle is 10 x 10 um so that the xhp core's slow tail after that overshoot, which the DAC's
+* threshold follows, is gone by READY. At 7 x 7 um the first pulse after READY was up to 3.4% long.
 XMstartp started start VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMstartn started start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsettlep settling started VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsettlen settling gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=10 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XCsettle VDD settling sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCsettle VDD settling sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * long L limits the through current while settling passes mid-rail
 XMsettledp settled settling VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsettledn settled settling VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42

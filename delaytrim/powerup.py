@@ -9,9 +9,40 @@ from delaytrim.waves import MeasureError, crossings, read_table, run_dir, value_
 COLUMNS = ["phase", "pmos_on", "ready", "vdd"]
 MIN_BBM = 10e-9
 
+# While the supply ramps, from MIN_SUPPLY to RAMP_END of its final value, signals are
+# sliced at half the present supply. PMOS_ON is not driven to either rail there, so a
+# pulse is a rise of more than PULSE_STEP of the present supply within a PHASE low.
+MIN_SUPPLY = 0.2
+RAMP_END = 0.9
+PULSE_STEP = 0.25
+
 
 def edges(time, signal, level):
     return crossings(time, signal, level, "rise"), crossings(time, signal, level, "fall")
+
+
+def ramp_figures(table, ready_time):
+    """Pulses during the supply ramp, and the PHASE falls there that found READY high.
+
+    Early in the ramp READY can follow the start-up to most of a low supply. Only the
+    time before READY rises at half the final supply counts.
+    """
+    time, supply = table["time"], table["vdd"]
+    half = supply / 2
+    low = table["phase"] <= half
+    early = (time < ready_time) & (supply >= MIN_SUPPLY) & (supply < RAMP_END * supply[-1])
+    falls = [index for index in np.nonzero(~low[:-1] & low[1:])[0] + 1 if early[index]]
+    pulses = 0
+    ready_high = 0
+    for fall in falls:
+        ends = np.nonzero(~low[fall:])[0]
+        end = fall + ends[0] if ends.size else len(time)
+        rise = table["pmos_on"][fall:end] - table["pmos_on"][fall]
+        if np.any(rise > PULSE_STEP * supply[fall:end]):
+            pulses += 1
+        if table["ready"][fall] > half[fall]:
+            ready_high += 1
+    return pulses, ready_high
 
 
 def evaluate(table):
@@ -35,11 +66,14 @@ def evaluate(table):
     if pulse_rises.size == 0:
         raise MeasureError("PMOS_ON never rises")
 
+    ramp_pulses, glitch_falls = ramp_figures(table, ready_time)
     figures = {
         "ready_us": ready_time * 1e6,
         "first_pulse_us": pulse_rises[0] * 1e6,
         "pulses": pulse_rises.size,
         "pulses_before_ready": int(np.sum(pulse_rises < ready_time)),
+        "ramp_pulses": ramp_pulses,
+        "glitch_phase_falls": glitch_falls,
     }
 
     # A pulse belongs to the last PHASE fall before it, and PHASE must still be low.
@@ -65,6 +99,8 @@ def evaluate(table):
     failures = []
     if figures["pulses_before_ready"]:
         failures.append(f"{figures['pulses_before_ready']} pulses before READY")
+    if ramp_pulses:
+        failures.append(f"{ramp_pulses} pulses on PHASE falls during the supply ramp")
     if unready:
         failures.append(f"{unready} pulses after a PHASE fall that found READY low")
     if orphans:

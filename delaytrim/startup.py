@@ -6,8 +6,8 @@ import numpy as np
 
 from delaytrim.waves import MeasureError, crossings, read_table, run_dir
 
-COLUMNS = ["ix", "ih", "ready", "vdd"]
-DESIGN = {"ix": 40e-9, "ih": 100e-9}
+COLUMNS = ["ix", "ih", "ib", "ready", "vdd"]
+DESIGN = {"ix": 40e-9, "ih": 100e-9, "ib": 100e-9}
 TOLERANCE = 0.01
 FINAL_WINDOW = 5e-6
 
@@ -77,7 +77,7 @@ def main():
     except MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name in ("settle_us", "ready_us", "ix_final_na", "ih_final_na", "ready_end_v"):
+    for name in ("settle_us", "ready_us", "ix_final_na", "ih_final_na", "ib_final_na", "ready_end_v"):
         print(f"{name} = {figures[name]:.6g}")
     for reason in failures:
         print(f"startup: {reason}", file=sys.stderr)

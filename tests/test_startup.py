@@ -14,24 +14,27 @@ def settling(time, final, start, tau):
     return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
 
 
-def write_record(path, ix, ih, ready, vdd, time):
+def write_record(path, ix, ih, ib, ready, vdd, time):
     columns = []
-    for signal in (ix, ih, ready, vdd):
+    for signal in (ix, ih, ib, ready, vdd):
         columns += [time, signal]
     np.savetxt(path, np.column_stack(columns), fmt="%.10e")
 
 
-def record(tmp_path, ix=None, ih=None, ready=None):
+def record(tmp_path, ix=None, ih=None, ib=None, ready=None):
     time = np.arange(0, END + STEP / 2, STEP)
     if ix is None:
         ix = settling(time, 40e-9, 10e-6, 5e-6)
     if ih is None:
         ih = settling(time, 100e-9, 10e-6, 5e-6)
+    if ib is None:
+        ib = settling(time, 100e-9, 10e-6, 5e-6)
     if ready is None:
         ready = np.where(time > 30e-6, VDD, 0.0)
     vdd = np.minimum(time / 10e-6, 1.0) * VDD
     path = tmp_path / "startup.dat"
-    write_record(path, ix(time) if callable(ix) else ix, ih(time) if callable(ih) else ih, ready, vdd, time)
+    signals = [signal(time) if callable(signal) else signal for signal in (ix, ih, ib)]
+    write_record(path, *signals, ready, vdd, time)
     return path
 
 
@@ -45,6 +48,7 @@ def test_known_settle_time(tmp_path):
     assert figures["settle_us"] == pytest.approx(10 + 5 * np.log(100), abs=0.1)
     assert figures["ix_final_na"] == pytest.approx(40, rel=1e-3)
     assert figures["ih_final_na"] == pytest.approx(100, rel=1e-3)
+    assert figures["ib_final_na"] == pytest.approx(100, rel=1e-3)
     assert failures == []
 
 
@@ -59,12 +63,15 @@ def test_worst_current_is_taken_either_way(tmp_path):
     figures, _ = figures_of(record(tmp_path, ih=slow_ih))
     assert figures["settle_us"] == pytest.approx(expected, abs=0.1)
 
+    figures, _ = figures_of(record(tmp_path, ib=slow_ih))
+    assert figures["settle_us"] == pytest.approx(expected, abs=0.1)
+
 
 def test_overshoot_counts_until_it_is_back_in_band(tmp_path):
     # 40 nA with a decaying 20 nA overshoot: inside 1% once 20*exp(-t/4us) < 0.4
     overshoot = lambda time: np.where(time < 10e-6, 0.0, 40e-9 + 20e-9 * np.exp(-(time - 10e-6) / 4e-6))
     fast_ih = lambda time: settling(time, 100e-9, 10e-6, 1e-6)
-    figures, failures = figures_of(record(tmp_path, ix=overshoot, ih=fast_ih))
+    figures, failures = figures_of(record(tmp_path, ix=overshoot, ih=fast_ih, ib=fast_ih))
     assert figures["settle_us"] == pytest.approx(10 + 4 * np.log(50), abs=0.1)
     assert failures == []
 
@@ -80,6 +87,11 @@ def test_runaway_core_fails(tmp_path):
     runaway = lambda time: settling(time, 1e-6, 10e-6, 5e-6)
     _, failures = figures_of(record(tmp_path, ih=runaway))
     assert len(failures) == 1 and "ih" in failures[0]
+
+
+def test_stuck_comparator_bias_fails(tmp_path):
+    _, failures = figures_of(record(tmp_path, ib=lambda time: np.full_like(time, 2e-12)))
+    assert len(failures) == 1 and "ib" in failures[0]
 
 
 def test_ready_low_at_end_fails(tmp_path):
@@ -120,7 +132,7 @@ def test_garbled_record_raises(tmp_path):
 
 def test_missing_column_raises(tmp_path):
     path = record(tmp_path)
-    rows = [line.split()[:6] for line in path.read_text().splitlines()]
+    rows = [line.split()[:8] for line in path.read_text().splitlines()]
     path.write_text("\n".join(" ".join(row) for row in rows) + "\n")
     with pytest.raises(MeasureError):
         figures_of(path)
