@@ -12,29 +12,29 @@ Rvout vout_source vout 1
 Vvsw vsw_source 0 0
 Rvsw vsw_source vsw 100
 
-* PHASE on a 6 us period, low for 4.5 us, first fall at 50 us once READY is up.
+* PHASE on a 6 us period, low for 4.5 us, first fall at 65 us once READY is up.
 * The window holds the longest widths of the mismatch runs at the slow corner.
-Vphase phase_source 0 pwl(0u 0 10u {vdd} 50u {vdd} 50.005u 0 54.5u 0 54.505u {vdd}
-+ 56u {vdd} 56.005u 0 60.5u 0 60.505u {vdd} 62u {vdd} 62.005u 0 66.5u 0 66.505u {vdd}
-+ 68u {vdd} 68.005u 0 72.5u 0 72.505u {vdd} 74u {vdd} 74.005u 0 78.5u 0 78.505u {vdd}
-+ 80u {vdd} 80.005u 0 84.5u 0 84.505u {vdd} 86u {vdd} 86.005u 0 90.5u 0 90.505u {vdd}
-+ 92u {vdd} 92.005u 0 96.5u 0 96.505u {vdd} 98u {vdd} 98.005u 0 102.5u 0 102.505u {vdd}
-+ 104u {vdd} 104.005u 0 108.5u 0 108.505u {vdd} 110u {vdd} 110.005u 0 114.5u 0
-+ 114.505u {vdd} 116u {vdd} 116.005u 0 120.5u 0 120.505u {vdd} 122u {vdd} 122.005u 0
-+ 126.5u 0 126.505u {vdd} 128u {vdd} 128.005u 0 132.5u 0 132.505u {vdd} 134u {vdd}
-+ 134.005u 0 138.5u 0 138.505u {vdd} 140u {vdd} 140.005u 0 144.5u 0 144.505u {vdd})
+Vphase phase_source 0 pwl(0u 0 10u {vdd} 65u {vdd} 65.005u 0 69.5u 0 69.505u {vdd}
++ 71u {vdd} 71.005u 0 75.5u 0 75.505u {vdd} 77u {vdd} 77.005u 0 81.5u 0 81.505u {vdd}
++ 83u {vdd} 83.005u 0 87.5u 0 87.505u {vdd} 89u {vdd} 89.005u 0 93.5u 0 93.505u {vdd}
++ 95u {vdd} 95.005u 0 99.5u 0 99.505u {vdd} 101u {vdd} 101.005u 0 105.5u 0 105.505u {vdd}
++ 107u {vdd} 107.005u 0 111.5u 0 111.505u {vdd} 113u {vdd} 113.005u 0 117.5u 0 117.505u {vdd}
++ 119u {vdd} 119.005u 0 123.5u 0 123.505u {vdd} 125u {vdd} 125.005u 0 129.5u 0
++ 129.505u {vdd} 131u {vdd} 131.005u 0 135.5u 0 135.505u {vdd} 137u {vdd} 137.005u 0
++ 141.5u 0 141.505u {vdd} 143u {vdd} 143.005u 0 147.5u 0 147.505u {vdd} 149u {vdd}
++ 149.005u 0 153.5u 0 153.505u {vdd} 155u {vdd} 155.005u 0 159.5u 0 159.505u {vdd})
 Rphase phase_source phase 1k
 
 * CODE counts up, each step 0.5 us into PHASE high
-Vcode0 code0_source 0 pwl(0u 0 55u 0 55.005u {vdd} 61u {vdd} 61.005u 0 67u 0 67.005u {vdd}
-+ 73u {vdd} 73.005u 0 79u 0 79.005u {vdd} 85u {vdd} 85.005u 0 91u 0 91.005u {vdd} 97u {vdd}
-+ 97.005u 0 103u 0 103.005u {vdd} 109u {vdd} 109.005u 0 115u 0 115.005u {vdd} 121u {vdd}
-+ 121.005u 0 127u 0 127.005u {vdd} 133u {vdd} 133.005u 0 139u 0 139.005u {vdd})
-Vcode1 code1_source 0 pwl(0u 0 61u 0 61.005u {vdd} 73u {vdd} 73.005u 0 85u 0 85.005u {vdd}
-+ 97u {vdd} 97.005u 0 109u 0 109.005u {vdd} 121u {vdd} 121.005u 0 133u 0 133.005u {vdd})
-Vcode2 code2_source 0 pwl(0u 0 73u 0 73.005u {vdd} 97u {vdd} 97.005u 0 121u 0
-+ 121.005u {vdd})
-Vcode3 code3_source 0 pwl(0u 0 97u 0 97.005u {vdd})
+Vcode0 code0_source 0 pwl(0u 0 70u 0 70.005u {vdd} 76u {vdd} 76.005u 0 82u 0 82.005u {vdd}
++ 88u {vdd} 88.005u 0 94u 0 94.005u {vdd} 100u {vdd} 100.005u 0 106u 0 106.005u {vdd} 112u {vdd}
++ 112.005u 0 118u 0 118.005u {vdd} 124u {vdd} 124.005u 0 130u 0 130.005u {vdd} 136u {vdd}
++ 136.005u 0 142u 0 142.005u {vdd} 148u {vdd} 148.005u 0 154u 0 154.005u {vdd})
+Vcode1 code1_source 0 pwl(0u 0 76u 0 76.005u {vdd} 88u {vdd} 88.005u 0 100u 0 100.005u {vdd}
++ 112u {vdd} 112.005u 0 124u 0 124.005u {vdd} 136u {vdd} 136.005u 0 148u 0 148.005u {vdd})
+Vcode2 code2_source 0 pwl(0u 0 88u 0 88.005u {vdd} 112u {vdd} 112.005u 0 136u 0
++ 136.005u {vdd})
+Vcode3 code3_source 0 pwl(0u 0 112u 0 112.005u {vdd})
 Rcode0 code0_source code0 10k
 Rcode1 code1_source code1 10k
 Rcode2 code2_source code2 10k
@@ -64,7 +64,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 4n 145.5u 0 50n uic
+tran 4n 160.5u 0 50n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

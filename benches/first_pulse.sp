@@ -52,7 +52,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 4n 120u 0 50n uic
+tran 4n 100u 0 50n uic
 wrdata first_pulse.dat v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth)
 .endc
 

@@ -17,7 +17,7 @@ Lmain teg lx 100u
 Rmain lx vsw 0.5
 
 * PHASE at 25 kHz, high for the 15 us NMOS phase. The first fall, at 55 us,
-* comes after READY at every corner (READY rises at 23 to 45 us), so the run
+* comes after READY at every corner (READY rises at 30 to 51 us), so the run
 * holds 20 whole cycles.
 Vphase phase_source 0 pulse(0 {vdd} 40u 5n 5n 15u 40u)
 Rphase phase_source phase 1k

@@ -8,8 +8,8 @@ Vout_source vout_source 0 {vout}
 Rout vout_source vout 1
 
 * 25 kHz PHASE, high for the 15 us NMOS phase, 5 ns edges through 1 kOhm
-Vphase phase_source 0 PWL(0 0 10u {vdd} 40u {vdd} 40.005u 0 65u 0 65.005u {vdd}
-+ 80u {vdd} 80.005u 0 105u 0 105.005u {vdd} 120u {vdd} 120.005u 0 145u 0 145.005u {vdd})
+Vphase phase_source 0 PWL(0 0 10u {vdd} 80u {vdd} 80.005u 0 105u 0 105.005u {vdd}
++ 120u {vdd} 120.005u 0 145u 0 145.005u {vdd} 160u {vdd} 160.005u 0 185u 0 185.005u {vdd})
 Rphase phase_source phase 1k
 
 * code 15 and nominal trim through 10 kOhm
@@ -38,9 +38,9 @@ xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim
 .save v(pmos_on) v(ready) i(Vsupply)
 .control
 set num_threads=1
-tran 5n 160u 0 100n uic
-meas tran supply_avg avg i(Vsupply) from=40u to=160u
-meas tran ready_end find v(ready) at=160u
+tran 5n 200u 0 100n uic
+meas tran supply_avg avg i(Vsupply) from=80u to=200u
+meas tran ready_end find v(ready) at=200u
 meas tran pulse_on when v(pmos_on)=0.4 rise=3
 let idd_analog = -supply_avg * 1e6
 * the search logic is RTL here, so its 0.05 uA is the leakage estimate of its cells

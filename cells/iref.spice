@@ -74,8 +74,10 @@ XMkeep3 start READY keep2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 a
 * stack on both cores, short L for a high threshold, 60 to 150 nA at the design currents
 XMstackx start gate_nx stack VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMstackh stack gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* injectors pull the PMOS diodes down, the xhp core's harder since its NMOS gates charge slowest
-XMinjx gate_px start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Injectors pull the PMOS diodes down. The start-up is held on until the hp core arrives, and
+* a 1 um xhp injector drove that core to 20 times its current by then, with a 5 us tail after
+* release. At 3 um and more the xhp core is released short of its current at tt and fast.
+XMinjx gate_px start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READY window
@@ -96,18 +98,18 @@ XMbelown below_high window_high VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 a
 
 * settling delay
 * settling is held at VDD while start is high, then discharged by a copy of I_H of about 3 nA
-* from Csettle, which puts READY 35 to 71 us after the supply starts. The hp core times it because
+* from Csettle, which puts READY 30 to 51 us after the supply starts. The hp core times it because
 * it comes up without the xhp core's overshoot, which would shorten the delay just when it is needed.
-* Csettle is 10 x 10 um so that the xhp core's slow tail after that overshoot, which the DAC's
-* threshold follows, is gone by READY. At 7 x 7 um the first pulse after READY was up to 3.4% long.
 XMstartp started start VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMstartn started start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsettlep settling started VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMsettlen settling gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=10 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XCsettle VDD settling sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* long L limits the through current while settling passes mid-rail
-XMsettledp settled settling VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMsettledn settled settling VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCsettle VDD settling sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Skewed, so settling must fall to near the NMOS threshold. That waits out the xhp core's tail
+* (6 to 7.5 us more than a balanced inverter at each corner), where a larger Csettle would add
+* most at slow, whose delay is already the longest. The 20 um PMOS limits the through current.
+XMsettledp settled settling VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMsettledn settled settling VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready_n = not (window_low and below_high and settled)
 XMnandp1 ready_n window_low VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -7,7 +7,7 @@ from pathlib import Path
 from delaytrim import trim, waves
 
 RAMP_US = 10.0
-FIRST_PULSE_US = 60.0
+FIRST_PULSE_US = 65.0
 PERIOD_US = 6.0
 LOW_US = 4.5
 EDGE_NS = 5.0

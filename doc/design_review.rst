@@ -46,7 +46,7 @@ Before design work began, the plan was read against the specification in indepen
      - Power-up with READY rising mid-cycle, a comparator that never trips, and a PHASE edge that switches both transistors at once.
      - costs reliability, no locked row sees it
      - A pulse starts only on a PHASE fall that finds READY high, READY needs both cores, a ramp ceiling ends a missed pulse, and PMOS_ON rises at least 10 ns after PHASE falls.
-     - ``powerup`` bench (PHASE running from the supply ramp) and ``ceiling`` bench (comparator held, CEIL ends the pulse).
+     - ``powerup`` bench (PHASE running from the supply ramp, with PHASE falls while READY still follows the start-up early in the ramp) and ``ceiling`` bench (comparator held, CEIL ends the pulse). The ``first_pulse`` bench puts a PHASE fall just after READY and holds that pulse to the settled width.
    * - 8
      - A whole ``signoff run`` at the first plan's run times takes about 198 CPU-minutes, beyond 30 minutes on 8 cores.
      - breaks the CI aim
@@ -55,5 +55,5 @@ Before design work began, the plan was read against the specification in indepen
    * - 9
      - Slow corner, a reference core left in its zero-current state after the 10 us supply ramp. Its leakage is flat within 1% soon after the ramp, so a settling time alone passes a dead reference, while READY stays low and the timer makes no pulse.
      - blocks ref_startup in effect
-     - The start-up measurement fails the run unless both final currents lie between 0.5 and 2 times their design values (40 nA and 100 nA) and READY is high at the end.
-     - ``startup`` bench and ``tests/test_startup.py`` (stuck core and READY low cases).
+     - The start-up measurement fails the run unless all three final currents (IX_DAC, IH_RAMP and IB_CMP) lie between 0.5 and 2 times their design values (40, 100 and 100 nA) and READY is high at the end.
+     - ``startup`` bench and ``tests/test_startup.py`` (stuck core, stuck comparator bias and READY low cases).

@@ -38,7 +38,7 @@ At 60 mV the zero crossing lies between codes 0 and 1, and the search walks down
 
 ![Reference start-up](img/reference_start.png)
 
-The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core. Note that READY follows the start-up transient to about 0.25 V while VDD is still near 0.36 V, early in the supply ramp.
+The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has decayed, so the first pulse after READY is within 0.41% of the width that the timer settles to at code 0 and within 0.27% at code 15. Note that READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp. A PHASE fall in that window starts no pulse at any corner.
 
 ## Supply current
 
