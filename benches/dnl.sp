@@ -56,8 +56,8 @@ Cearly early 0 5f
 Cready ready 0 5f
 
 * Gear integration, since trapezoidal steps ring on the latch nodes. Tight tolerances
-* with steps of up to 50 ns and KLU take about 68 s of CPU at tt, against 100 s for
-* a fixed 4 ns step. Widths agree within 0.3 ns with reltol=1e-4, and the same
+* with steps of up to 50 ns and KLU take about 83 s of CPU at tt, and a fixed 4 ns
+* step took half as long again. Widths agree within 0.3 ns with reltol=1e-4, and the same
 * settings in the trim runs agree within 1 ns with a fixed 2 ns trapezoidal step.
 .option method=gear trtol=1 reltol=2e-4 klu
 .save v(pmos_on) v(phase) v(ready) v(vdd)

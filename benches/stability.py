@@ -85,6 +85,8 @@ def open_deck(header, netlist, subcircuit, levels, drains):
                   f"Vreplica_{core} replica_{core} 0 {levels[drains[core].lower()]:.9g}"]
         ports += [f"loop_{core}", f"replica_{core}"]
     lines += [f"xref vdd 0 ix ih ib ready {' '.join(ports)} start_off iref_open", LOADS]
+    # The kit's res_xhigh_po can settle an operating point at hundreds of volts, so the
+    # solver starts from the running levels, and the diodes' returned levels are checked.
     lines += [".nodeset " + " ".join(f"v(xref.{node})={value:.9g}" for node, value in levels.items())]
     lines += [".control", "set num_threads=1", "op",
               "wrdata op.dat " + " ".join(f"v(xref.{diode})" for diode in stability.CORES.values())]

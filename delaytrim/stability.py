@@ -14,6 +14,8 @@ START = "start"
 # The open core's diode must return the level it is driven at, within this, or the
 # operating point of the .ac run is not the running core's.
 LEVEL_TOLERANCE = 1e-3
+
+# degrees from the drive at the lowest frequency, for a positive loop
 PHASE_TOLERANCE = 10
 
 
