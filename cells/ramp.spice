@@ -193,8 +193,8 @@ XSIDLE iout runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * reset
 XSRST RAMP runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* C_R, 1.9 pF, with the ceiling tap making up the 2.0 pF of the first cut
-XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
+* C_R, 2.0 pF, so that the trim sits mid-range with the stacked DAC diode's 4% smaller step
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Ceiling detector. A threshold on the ramp itself would follow a MOS threshold,
 * so a share of the ramp, from a capacitive tap, is compared with a level made by
@@ -202,16 +202,16 @@ XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30.7 l=30.7
 * C_R, and the ceiling lands near 1.7 times the code-15 width at every corner.
 * The comparator and the level draw current only while RUN is high.
 
-* tap of 0.59, reset with the ramp; its 0.1 pF load is part of C_R
+* tap of 0.59, reset with the ramp, which it loads with 0.1 pF
 XCtap_top RAMP tap sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XCtap_bottom tap VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XSTAP tap runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * level, about 0.13 V at tt from 40 units into 3.5 MOhm
-XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
-XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
-XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
-XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.3 l=4 ad=2.987 as=2.987 pd=21.18 ps=21.18
+XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=4 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=4 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=4 ad=2.842 as=2.842 pd=20.18 ps=20.18
+XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.8 l=4 ad=2.842 as=2.842 pd=20.18 ps=20.18
 XSLV level runb level_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRLV1 level lv1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV2 lv1 lv2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
