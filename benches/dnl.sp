@@ -57,7 +57,7 @@ Cready ready 0 5f
 
 * breakpoints at the pulse edges, held while STOP is high
 .include $ROOT/benches/solver_guard.inc
-xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=5n
+xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=20n
 
 * Gear integration, since trapezoidal steps ring on the latch nodes. With the
 * guard, default tolerances and steps of up to 100 ns give every width within
