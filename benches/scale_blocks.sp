@@ -4,10 +4,11 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 10
 
 * reference, each output held at its load's diode level
-xref vdd 0 ix ih ib ready iref
+xref vdd 0 ix ih ib ic ready iref
 Vix vdd_diode ix 0
 Vih vdd_diode ih 0
 Vib vdd_diode ib 0
+Vic vdd_diode ic 0
 Bdiode vdd_diode 0 v=v(vdd) - 0.4
 Cready ready 0 5f
 
@@ -29,7 +30,8 @@ Rtrim1 trim1 vdd 10k
 Rtrim2 trim2 vdd 10k
 Rtrim3 trim3 0 10k
 Rrun run vdd 10k
-xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ramp
+Iceil ceil_bias 0 25n
+xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias ramp
 Vramp ramp 0 0.1
 Cceil ceil 0 5f
 

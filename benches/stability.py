@@ -19,7 +19,7 @@ FINAL_US = 5
 # the startup bench's loads, idle between pulses: CODE 8, TRIM 7, RUN low, offset storage on
 LOADS = """
 xdac vdd 0 ix code0 code1 code2 code3 vth dac
-xramp vdd 0 ih trim0 trim1 trim2 trim3 run ramp ceil ramp
+xramp vdd 0 ih trim0 trim1 trim2 trim3 run ramp ceil ic ramp
 xcmp vdd 0 ib ramp vth run az stop comparator
 Cstop stop 0 5f
 Cceil ceil 0 5f
@@ -54,7 +54,7 @@ def running_levels(folder, header, netlist, nodes):
         f".include {header}", f".include {netlist}",
         "vsupply supply 0 pwl(0 0 10u {vdd})",
         "rsupply supply vdd 10",
-        "xref vdd 0 ix ih ib ready iref",
+        "xref vdd 0 ix ih ib ic ready iref",
         LOADS,
         ".option method=gear",
         f".save {saved}",
@@ -84,7 +84,7 @@ def open_deck(header, netlist, subcircuit, levels, drains):
         lines += [f"Vloop_{core} loop_{core} 0 dc {levels[diode]:.9g} ac 0",
                   f"Vreplica_{core} replica_{core} 0 {levels[drains[core].lower()]:.9g}"]
         ports += [f"loop_{core}", f"replica_{core}"]
-    lines += [f"xref vdd 0 ix ih ib ready {' '.join(ports)} start_off iref_open", LOADS]
+    lines += [f"xref vdd 0 ix ih ib ic ready {' '.join(ports)} start_off iref_open", LOADS]
     # The kit's res_xhigh_po can settle an operating point at hundreds of volts, so the
     # solver starts from the running levels, and the diodes' returned levels are checked.
     lines += [".nodeset " + " ".join(f"v(xref.{node})={value:.9g}" for node, value in levels.items())]

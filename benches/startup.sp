@@ -6,15 +6,16 @@ rsupply supply vdd 10
 
 * reference, with its own supply pin metered
 vref_supply vdd vdd_ref 0
-xref vdd_ref 0 ix ih ib ready iref
+xref vdd_ref 0 ix ih ib ic ready iref
 Cready ready 0 5f
 
 * real loads, idle between pulses: CODE 8, TRIM 7, RUN low, offset storage on
 vix dac_bias ix 0
 vih ramp_bias ih 0
 vib comparator_bias ib 0
+vic ceil_bias ic 0
 xdac vdd 0 dac_bias code0 code1 code2 code3 vth dac
-xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ramp
+xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias ramp
 xcmp vdd 0 comparator_bias ramp vth run az stop comparator
 Cstop stop 0 5f
 Cceil ceil 0 5f

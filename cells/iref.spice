@@ -1,6 +1,6 @@
 * iref: two beta-multiplier current references with shared start-up and READY
 
-.subckt iref VDD VSS IX_DAC IH_RAMP IB_CMP READY
+.subckt iref VDD VSS IX_DAC IH_RAMP IB_CMP IB_CEIL READY
 
 * xhp core, I_X = n*U_T*ln(8)/R_X = 40 nA
 * L = 14 um because this core's current follows the NMOS drain voltage more than the hp core's.
@@ -61,6 +61,8 @@ XMph2 gate_ph gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8
 XMox IX_DAC gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMoh IH_RAMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMob IB_CMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* a quarter unit for the ramp ceiling's own bias, so that its switching cannot kick the ramp's
+XMoc IB_CEIL gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * start-up
 * start is lifted by the supply ramp through Cstart and held by the keeper while READY is low.

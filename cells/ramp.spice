@@ -1,6 +1,6 @@
 * ramp: trimmed charging mirror, ramp capacitor and ceiling detector
 
-.subckt ramp VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 RUN RAMP CEIL
+.subckt ramp VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 RUN RAMP CEIL ICEIL
 
 * control complements
 XMNT0 trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -194,26 +194,28 @@ XSIDLE iout runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 
 * reset
 XSRST RAMP runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* C_R, 2.0 pF, so that the trim sits mid-range with the stacked DAC diode's 4% smaller step
-XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* C_R, 1.93 pF, sized so that the trim sits mid-range over the corners
+XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30.9 l=30.9
 
 * Ceiling detector. A threshold on the ramp itself would follow a MOS threshold,
 * so a share of the ramp, from a capacitive tap, is compared with a level made by
-* ramp-mirror units in res_xhigh_po. Both then scale as current times R over
-* C_R, and the ceiling lands near 1.7 times the code-15 width at every corner.
-* The comparator and the level draw current only while RUN is high.
+* a copy of I_H in res_xhigh_po. The level is I_H times R, and the ramp's current
+* is I_H times the trim's ratio, so the ceiling lands near 1.7 times the code-15
+* width at every corner and every TRIM. The detector has its own bias diode on
+* ICEIL and stays biased between pulses (about 0.12 uA): switched with RUN, its
+* branches kicked the ramp mirror's gate, and its large load took microseconds
+* to charge after each RUN rise.
 
-* tap of 0.59, reset with the ramp, which it loads with 0.1 pF
+* ceiling bias, 25 nA from the hp core
+XMCD ICEIL ICEIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tap of about 0.58 with the comparator's gate, reset with the ramp, which it loads with 0.1 pF
 XCtap_top RAMP tap sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCtap_bottom tap VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XCtap_bottom tap VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XSTAP tap runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* level, about 0.13 V at tt from 40 units' worth into 3.5 MOhm
-XMLV0 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMLV1 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMLV2 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMLV3 level_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=8 ad=4.176 as=4.176 pd=29.38 ps=29.38
-XSLV level runb level_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* level, about 0.13 V at tt from 1.5 times the bias into 3.5 MOhm
+XMLV level ICEIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRLV1 level lv1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV2 lv1 lv2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV3 lv2 lv3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
@@ -223,39 +225,30 @@ XRLV6 lv5 lv6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV7 lv6 lv7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 XRLV8 lv7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=54.8
 
-* comparator, PMOS pair on a 60 nA tail, which slews cd2 in about 100 ns
-XMCT ctail_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48.0 l=8 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XSCT ctail runb ctail_src VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCA cd1 tap ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCB cd2 level ctail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCL1 cd1 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCL2 cd2 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Blanking. cd2 is held low between pulses and for about 0.5 us after RUN rises,
-* because the mirror's diode starts from zero with the tail and let cd2 jump past
-* the second stage's trip at fs. The level settles within 0.2 us.
-XMBL blank_src IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40.0 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XSBL blank runb blank_src VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCBL blank VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XMBR blank runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBIP blank_b blank VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBIN blank_b blank VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMCR cd2 blank_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Comparator, PMOS pair on a 60 nA tail. The pair and its load are large for an
+* offset near 4 mV sigma, 3% of the level, and the load's W/L of 6 keeps its
+* diode low enough to leave the pair in saturation at ff and 70 C.
+XMCT ctail ICEIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=8 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XMCA cd1 tap ctail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCB cd2 level ctail VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMCL1 cd1 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMCL2 cd2 cd1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Second stage. cd2 swings only up to the tail, 0.4 V at the fast corner, so it
 * drives a small NMOS against a few nA rather than an inverter.
 XMC2N ceil_o cd2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMC2P ceil_o IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.0 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2P ceil_o ICEIL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMCIP CEIL ceil_o VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMCIN CEIL ceil_o VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
 Cw_ibias IBIAS VSS 20f
+Cw_iceil ICEIL VSS 5f
 Cw_iout iout VSS 20f
 Cw_ramp RAMP VSS 10f
 Cw_tap tap VSS 2f
 Cw_level level VSS 5f
 Cw_cd2 cd2 VSS 2f
 Cw_ceil_o ceil_o VSS 2f
-Cw_blank blank VSS 2f
 
 .ends ramp

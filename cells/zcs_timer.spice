@@ -4,11 +4,11 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 PMOS_ON EARLY READY
 
 * reference and its current outputs
-xiref VDD VSS ix_dac ih_ramp ib_cmp READY iref
+xiref VDD VSS ix_dac ih_ramp ib_cmp ib_ceil READY iref
 
 * threshold and ramp
 xdac VDD VSS ix_dac CODE0 CODE1 CODE2 CODE3 vth dac
-xramp VDD VSS ih_ramp TRIM0 TRIM1 TRIM2 TRIM3 run ramp ceil ramp
+xramp VDD VSS ih_ramp TRIM0 TRIM1 TRIM2 TRIM3 run ramp ceil ib_ceil ramp
 
 * pulse end
 xcmp VDD VSS ib_cmp ramp vth run PHASE stop comparator
