@@ -4,15 +4,15 @@ comparator delay against ramp slope and threshold
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Ibias ibias 0 100n
 
-* AZ high until just before the burst, as PHASE is, then burst and ramps start
-* together at 5 us, as RUN does in the timer
-Vaz az_src 0 pwl(0 0 1u {vdd} 4.95u {vdd} 4.955u 0)
-Vburst burst_src 0 pwl(0 0 5u 0 5.005u {vdd})
+* AZ high for 15 us as PHASE is, so that the comparator stores its offset, then BURST and the
+* ramps start together 30 ns after the AZ fall, as RUN does in the timer
+Vaz az_src 0 pwl(0 0 1u {vdd} 16u {vdd} 16.005u 0)
+Vburst burst_src 0 pwl(0 0 16.03u 0 16.035u {vdd})
 
 .subckt cmp_case VDD IBIAS BURST_SRC AZ_SRC OUT vth=0.1 slope=70e3
 Vth th_src 0 {vth}
 Rth th_src inn 100k
-Vramp ramp_src 0 pwl(0 0 5u 0 {5u + 0.4/slope} 0.4)
+Vramp ramp_src 0 pwl(0 0 16.03u 0 {16.03u + 0.4/slope} 0.4)
 Rramp ramp_src inp 1k
 Rburst BURST_SRC burst 1k
 Raz AZ_SRC az 1k
@@ -42,21 +42,21 @@ X1 vdd1 ibias burst_src az_src out1 cmp_case vth=0.1 slope=70e3
 
 .control
 set num_threads=1
-tran 2n 9u
+tran 2n 20u
 let half = v(vdd1)[length(time)-1] / 2
-meas tran t35 when v(out35)=half rise=1 from=5u
-meas tran t70 when v(out70)=half rise=1 from=5u
-meas tran t140 when v(out140)=half rise=1 from=5u
-meas tran tlow when v(outlow)=half rise=1 from=5u
-meas tran thigh when v(outhigh)=half rise=1 from=5u
-meas tran early max v(outlow) from=4.96u to=5.3u
-meas tran iidle avg i(vdd1) from=3u to=4.9u
-meas tran iburst avg i(vdd1) from=6u to=6.4u
-let td35 = (t35 - 5u - 0.1/35e3) * 1e9
-let td70 = (t70 - 5u - 0.1/70e3) * 1e9
-let td140 = (t140 - 5u - 0.1/140e3) * 1e9
-let tdlow = (tlow - 5u - 0.03/70e3) * 1e9
-let tdhigh = (thigh - 5u - 0.2/70e3) * 1e9
+meas tran t35 when v(out35)=half rise=1 from=16.03u
+meas tran t70 when v(out70)=half rise=1 from=16.03u
+meas tran t140 when v(out140)=half rise=1 from=16.03u
+meas tran tlow when v(outlow)=half rise=1 from=16.03u
+meas tran thigh when v(outhigh)=half rise=1 from=16.03u
+meas tran early max v(outlow) from=16u to=16.3u
+meas tran iidle avg i(vdd1) from=2u to=5u
+meas tran iburst avg i(vdd1) from=17u to=17.4u
+let td35 = (t35 - 16.03u - 0.1/35e3) * 1e9
+let td70 = (t70 - 16.03u - 0.1/70e3) * 1e9
+let td140 = (t140 - 16.03u - 0.1/140e3) * 1e9
+let tdlow = (tlow - 16.03u - 0.03/70e3) * 1e9
+let tdhigh = (thigh - 16.03u - 0.2/70e3) * 1e9
 let idle = -(iidle * 1e6) - 0.1
 let active = -(iburst * 1e6) - 0.1
 echo "td_ns_35 = $&td35"

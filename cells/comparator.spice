@@ -1,14 +1,59 @@
-* comparator: folded-cascode two-stage comparator with burst bias
+* comparator: folded-cascode two-stage comparator with burst bias and offset storage
 
 .subckt comparator VDD VSS IBIAS INP INN BURST AZ OUT
-
-* burst enable
-XMNB burstb BURST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB burstb BURST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias diode, 100 nA from the reference
 XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* AZ complement
+XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Storage timer. A 1/20 copy of the bias (about 5 nA) charges tcap from each AZ rise, and the
+* burst starts when tcap passes the inverter's mid-rail trip, 5.9 to 8.1 us later over the
+* corners, which leaves at least 4 us of the 15 us for storage with 3 sigma of mismatch. The
+* trip follows VDD/2 and so tracks the corners better than a device threshold would. The copy is
+* long for matching (40 um2), since its mismatch and the bias diode's set the spread.
+XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* L = 1 um keeps the off leakage far below the charging current at the fast corner
+XMTR tcap azb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long devices, because tcap crosses the trip slowly
+XMTDN tdb tcap VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTDP tdb tcap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTBN td tdb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTBP td tdb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* store = AZ and td, so storage ends at the AZ fall itself
+XMSN1 storeb AZ sn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSN2 sn1 td VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP1 storeb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP2 storeb td VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSTN store storeb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSTP store storeb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ramp side of the input switch closes one gate after the threshold side opens
+XMRDN rdel storeb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRDP rdel storeb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRSN rsel rdel VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRSP rsel rdel VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Hold, store stretched by the RC of pulse_control's break-before-make with twice its capacitor,
+* so that it outlasts the 11 to 46 ns from the AZ fall to BURST at the same corner.
+XMHP late storeb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHN lres storeb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRH late lres VSS sky130_fd_pr__res_high_po w=0.35 l=165
+XCH late VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XMLN lateb late VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLP lateb late VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN hold lateb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP hold lateb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* burst enable, burstb = NOR(BURST, hold), so the bias of the storage carries into RUN
+XMNB1 burstb BURST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB2 burstb hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB1 nb1 BURST VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPB2 burstb hold nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tail, 25 nA idle and 1.5 uA more in the burst
 * Each burst source has its own drain switch, so that no branch can feed another through a shared rail.
@@ -16,8 +61,14 @@ XMTS tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2
 XMBtail burst_tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XSBtail tail burstb burst_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Input switch. During storage the pair's INP gate sits on INN, the decision's common mode,
+* while the ramp is held at 0 by its reset. L = 0.5 um keeps the off switch from joining the
+* threshold and the ramp at the fast corner.
+XSIT g1 store INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSIR g1 rsel INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * input pair, wide for a low source-gate drop at the slow corner
-XM1 d1 INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1 d1 g1 tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM2 d2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * sink bias
@@ -30,21 +81,28 @@ XMBD vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58
 XM3 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM4 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* Store switch and store. The store lies between x1 and XM8's gate, so that XM8 follows x1 as
+* a mirror during the decision and carries the stored correction on top. It is 1 pF, 40 times
+* XM8's gate, so that the mirror keeps 97% of its gain and the switch's charge stays near 0.1 mV.
+* A transmission gate, because x2 sits mid-rail during storage. L = 0.5 um for less leakage
+* from the store while x2 is low before the crossing.
+XSSN x2 store vs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSSP x2 storeb vs VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCS vs x1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * cascode bias, a narrow diode that sets the sink drains
 XMCS vcas IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMBcascode burst_cascode IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XSBcascode vcas burstb burst_cascode VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC vcas vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* folded cascodes and mirror load
-* x2 is held at VSS while AZ is high, so that the burst starts from a collapsed first stage.
-* At ss, 0 C and 0.8 V the idle x2 settles near 0.25 V, close to the second stage's trip point
-* once the burst raises its load, and mismatch then tripped the comparator at burst turn-on.
-XMXR x2 AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Folded cascodes and mirror load. While the store switch is closed XM8 is a diode like XM7,
+* so x2 settles where the currents of both halves balance, at the level of x1, where the second
+* stage trips.
 XM5 x1 vcas d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 x2 vcas d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7 x1 x1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM8 x2 x1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8 x2 vs VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage, current limited so that it draws little between pulses
 XMLS s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -53,12 +111,15 @@ XSBstage2 s2 burstb burst_stage2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16
 XMO o2 x2 s2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOL o2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* o2 held high while AZ (PHASE) is high, so that OUT is low at every PHASE fall. OUT stays
-* high after a pulse until the first stage recovers at idle bias or PHASE rises, so STOP
-* resets pulse_control for far longer than the few ns of a self-timed loop through BURST.
-XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMOH o2 azb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* o2 held high while AZ or hold is high, so that OUT is low at every AZ fall until x2 has
+* left the balance of the storage. OUT stays high after a pulse until the first stage recovers
+* at idle bias or AZ rises, so STOP resets pulse_control for far longer than the few ns of a
+* self-timed loop through BURST.
+XMHA ohb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHB ohb hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHC nh1 AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMHD ohb hold nh1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOH o2 ohb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output
 XMNO OUT o2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,5 +130,7 @@ Cw_x2 x2 VSS 5f
 Cw_out OUT VSS 5f
 Cw_inp INP VSS 5f
 Cw_inn INN VSS 5f
+Cw_g1 g1 VSS 3f
+Cw_vs vs VSS 3f
 
 .ends comparator
