@@ -33,13 +33,18 @@ Xload_stored_p load_stored out_stored vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84
 Xload_bare_n load_bare out_bare 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xload_bare_p load_bare out_bare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* Breakpoints every 2 ns from 16.9 us, where every sample crosses, so that the solver steps
+* finely there alone. Steps of 20 ns moved the figure by 0.26 mV, 2 ns by under 0.01 mV.
+Vgrid grid 0 pulse(0 1 16.9u 2n 2n 2n 8n)
+Rgrid grid 0 1k
+
 .save v(vdd) v(out_stored) v(out_bare) v(inp_stored) v(inn_stored) v(inp_bare) v(inn_bare) v(az)
 + v(xstored.store) v(xstored.hold) v(xstored.vs) v(xstored.x2)
 
 .option method=gear
 .control
 set num_threads=1
-tran 5n 18.6u 0 20n
+tran 1n 18.4u 0 20n
 let half = v(vdd)[length(time)-1] / 2
 meas tran ramp_stored find v(inp_stored) when v(out_stored)=half rise=1 from=16.03u
 meas tran th_stored find v(inn_stored) when v(out_stored)=half rise=1 from=16.03u

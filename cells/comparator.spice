@@ -2,8 +2,10 @@
 
 .subckt comparator VDD VSS IBIAS INP INN BURST AZ OUT
 
-* bias diode, 100 nA from the reference
-XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Bias diode, 100 nA from the reference. Its mismatch scales every current of the stage and with
+* them the delay, by 0.1 mV of trip error per mV, so it is 32 um2, and every copy of it has the
+* same L = 4 um.
+XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * AZ complement
 XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,7 +17,7 @@ XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 p
 * trip follows VDD/2 and so tracks the corners better than a device threshold would. The copy is
 * long for matching (40 um2), since its mismatch and the bias diode's set the spread.
 XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * L = 1 um keeps the off leakage far below the charging current at the fast corner
 XMTR tcap azb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long devices, because tcap crosses the trip slowly
@@ -57,8 +59,8 @@ XMPB2 burstb hold nb1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.
 
 * tail, 25 nA idle and 1.5 uA more in the burst
 * Each burst source has its own drain switch, so that no branch can feed another through a shared rail.
-XMTS tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBtail burst_tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMTS tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBtail burst_tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XSBtail tail burstb burst_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input switch. During storage the pair's INP gate sits on INN, the decision's common mode,
@@ -72,14 +74,17 @@ XM1 d1 g1 tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.
 XM2 d2 INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * sink bias
-XMNS vbn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBsink burst_sink IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNS vbn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBsink burst_sink IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XSBsink vbn burstb burst_sink VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBD vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* sinks at three times the bias diode, so each carries 3/4 of the tail
-XM3 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM4 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Sinks at three times the bias diode, so each carries 5/4 of the tail. The fold's branch
+* currents are the sinks' excess over half the tail, and the stored mirror's gain is their ratio,
+* so their spread sets the spread of the delay. At 3/4 of the tail the trip error had 0.46 mV
+* sigma at the slow corner against 0.24 mV now.
+XM3 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM4 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Store switch and store. The store lies between x1 and XM8's gate, so that XM8 follows x1 as
 * a mirror during the decision and carries the stored correction on top. It is 1 pF, 40 times
@@ -91,39 +96,52 @@ XSSP x2 storeb vs VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.24
 XCS vs x1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * cascode bias, a narrow diode that sets the sink drains
-XMCS vcas IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMBcascode burst_cascode IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMCS vcas IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMBcascode burst_cascode IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XSBcascode vcas burstb burst_cascode VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC vcas vcas VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Folded cascodes and mirror load. While the store switch is closed XM8 is a diode like XM7,
-* so x2 settles where the currents of both halves balance, at the level of x1, where the second
-* stage trips.
+* so x2 settles where the currents of both halves balance.
 XM5 x1 vcas d1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6 x2 vcas d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7 x1 x1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM8 x2 vs VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second stage, current limited so that it draws little between pulses
-XMLS s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMBstage2 burst_stage2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58
+* second stage, current limited so that it draws little between pulses, load at 3/8 of the diode
+XMLS s2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMBstage2 burst_stage2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=4 ad=26.1 as=26.1 pd=180.58 ps=180.58
 XSBstage2 s2 burstb burst_stage2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO o2 x2 s2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO o2 g2 s2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOL o2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* o2 held high while AZ or hold is high, so that OUT is low at every AZ fall until x2 has
-* left the balance of the storage. OUT stays high after a pulse until the first stage recovers
-* at idle bias or AZ rises, so STOP resets pulse_control for far longer than the few ns of a
-* self-timed loop through BURST.
-XMHA ohb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHB ohb hold VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHC nh1 AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMHD ohb hold nh1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Second-stage storage. The branch currents of the folded stage differ from die to die by far
+* more than their offsets, so the level where x2 balances and the level where XMO trips part by
+* 20 mV or more, and x2 needs that much more swing in the decision. During storage XMO is a
+* diode on its load, and the coupling capacitor keeps the difference, so that after storage XMO
+* trips where x2 balances. 200 fF is 20 times XMO's gate.
+XCC x2 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* o2 sits at VDD before the crossing, where an off PMOS of L = 0.5 um charged g2 by 2.5 mV/us
+* at the fast corner and tripped the comparator early at 35 mV/us. The PMOS is 4 um long, and
+* still needed, since at the fast corner g2 sits too high for the NMOS alone to settle it.
+XSON o2 store g2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSOP o2 storeb g2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* o2 held high from the end of storage until hold falls, so that OUT is low at every AZ fall
+* until x2 has left the balance of the storage. OUT stays high after a pulse until the first
+* stage recovers at idle bias or AZ rises, so STOP resets pulse_control for far longer than the
+* few ns of a self-timed loop through BURST.
+XMHA ohb hold nh1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHB nh1 storeb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHC ohb hold VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHD ohb storeb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOH o2 ohb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* output
+* output, OUT = NOR(o2, store), low while o2 sits mid-rail in storage
 XMNO OUT o2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPO OUT o2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNOS OUT store VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPOS nout store VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPO OUT o2 nout VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * wire load estimates
 Cw_x2 x2 VSS 5f
@@ -132,5 +150,6 @@ Cw_inp INP VSS 5f
 Cw_inn INN VSS 5f
 Cw_g1 g1 VSS 3f
 Cw_vs vs VSS 3f
+Cw_g2 g2 VSS 2f
 
 .ends comparator
