@@ -12,29 +12,31 @@ Rvout vout_source vout 1
 Vvsw vsw_source 0 0
 Rvsw vsw_source vsw 100
 
-* PHASE on a 6 us period, low for 4.5 us, first fall at 50 us once READY is up.
-* The window holds the longest widths of the mismatch runs at the slow corner.
-Vphase phase_source 0 pwl(0u 0 10u {vdd} 50u {vdd} 50.005u 0 54.5u 0 54.505u {vdd}
-+ 56u {vdd} 56.005u 0 60.5u 0 60.505u {vdd} 62u {vdd} 62.005u 0 66.5u 0 66.505u {vdd}
-+ 68u {vdd} 68.005u 0 72.5u 0 72.505u {vdd} 74u {vdd} 74.005u 0 78.5u 0 78.505u {vdd}
-+ 80u {vdd} 80.005u 0 84.5u 0 84.505u {vdd} 86u {vdd} 86.005u 0 90.5u 0 90.505u {vdd}
-+ 92u {vdd} 92.005u 0 96.5u 0 96.505u {vdd} 98u {vdd} 98.005u 0 102.5u 0 102.505u {vdd}
-+ 104u {vdd} 104.005u 0 108.5u 0 108.505u {vdd} 110u {vdd} 110.005u 0 114.5u 0
-+ 114.505u {vdd} 116u {vdd} 116.005u 0 120.5u 0 120.505u {vdd} 122u {vdd} 122.005u 0
-+ 126.5u 0 126.505u {vdd} 128u {vdd} 128.005u 0 132.5u 0 132.505u {vdd} 134u {vdd}
-+ 134.005u 0 138.5u 0 138.505u {vdd} 140u {vdd} 140.005u 0 144.5u 0 144.505u {vdd})
+* PHASE high for the 15 us NMOS phase between pulses and low for 4.5 us, first fall at 50 us
+* once READY is up. The comparator stores its offset in the last microseconds of every PHASE
+* high. The low window holds the longest widths of the mismatch runs at the slow corner.
+Vphase phase_source 0 pwl(0u 0 10u {vdd} 50u {vdd} 50.005u 0 54.5u 0 54.505u {vdd} 69.5u {vdd}
++ 69.505u 0 74u 0 74.005u {vdd} 89u {vdd} 89.005u 0 93.5u 0 93.505u {vdd} 108.5u {vdd}
++ 108.505u 0 113u 0 113.005u {vdd} 128u {vdd} 128.005u 0 132.5u 0 132.505u {vdd} 147.5u {vdd}
++ 147.505u 0 152u 0 152.005u {vdd} 167u {vdd} 167.005u 0 171.5u 0 171.505u {vdd} 186.5u {vdd}
++ 186.505u 0 191u 0 191.005u {vdd} 206u {vdd} 206.005u 0 210.5u 0 210.505u {vdd} 225.5u {vdd}
++ 225.505u 0 230u 0 230.005u {vdd} 245u {vdd} 245.005u 0 249.5u 0 249.505u {vdd} 264.5u {vdd}
++ 264.505u 0 269u 0 269.005u {vdd} 284u {vdd} 284.005u 0 288.5u 0 288.505u {vdd} 303.5u {vdd}
++ 303.505u 0 308u 0 308.005u {vdd} 323u {vdd} 323.005u 0 327.5u 0 327.505u {vdd} 342.5u {vdd}
++ 342.505u 0 347u 0 347.005u {vdd})
 Rphase phase_source phase 1k
 
 * CODE counts up, each step 0.5 us into PHASE high
-Vcode0 code0_source 0 pwl(0u 0 55u 0 55.005u {vdd} 61u {vdd} 61.005u 0 67u 0 67.005u {vdd}
-+ 73u {vdd} 73.005u 0 79u 0 79.005u {vdd} 85u {vdd} 85.005u 0 91u 0 91.005u {vdd} 97u {vdd}
-+ 97.005u 0 103u 0 103.005u {vdd} 109u {vdd} 109.005u 0 115u 0 115.005u {vdd} 121u {vdd}
-+ 121.005u 0 127u 0 127.005u {vdd} 133u {vdd} 133.005u 0 139u 0 139.005u {vdd})
-Vcode1 code1_source 0 pwl(0u 0 61u 0 61.005u {vdd} 73u {vdd} 73.005u 0 85u 0 85.005u {vdd}
-+ 97u {vdd} 97.005u 0 109u 0 109.005u {vdd} 121u {vdd} 121.005u 0 133u 0 133.005u {vdd})
-Vcode2 code2_source 0 pwl(0u 0 73u 0 73.005u {vdd} 97u {vdd} 97.005u 0 121u 0
-+ 121.005u {vdd})
-Vcode3 code3_source 0 pwl(0u 0 97u 0 97.005u {vdd})
+Vcode0 code0_source 0 pwl(0u 0 55u 0 55.005u {vdd} 74.5u {vdd} 74.505u 0 94u 0 94.005u {vdd}
++ 113.5u {vdd} 113.505u 0 133u 0 133.005u {vdd} 152.5u {vdd} 152.505u 0 172u 0 172.005u {vdd}
++ 191.5u {vdd} 191.505u 0 211u 0 211.005u {vdd} 230.5u {vdd} 230.505u 0 250u 0 250.005u {vdd}
++ 269.5u {vdd} 269.505u 0 289u 0 289.005u {vdd} 308.5u {vdd} 308.505u 0 328u 0 328.005u {vdd})
+Vcode1 code1_source 0 pwl(0u 0 74.5u 0 74.505u {vdd} 113.5u {vdd} 113.505u 0 152.5u 0
++ 152.505u {vdd} 191.5u {vdd} 191.505u 0 230.5u 0 230.505u {vdd} 269.5u {vdd} 269.505u 0
++ 308.5u 0 308.505u {vdd})
+Vcode2 code2_source 0 pwl(0u 0 113.5u 0 113.505u {vdd} 191.5u {vdd} 191.505u 0 269.5u 0
++ 269.505u {vdd})
+Vcode3 code3_source 0 pwl(0u 0 191.5u 0 191.505u {vdd})
 Rcode0 code0_source code0 10k
 Rcode1 code1_source code1 10k
 Rcode2 code2_source code2 10k
@@ -64,7 +66,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 4n 145.5u 0 50n uic
+tran 4n 347.5u 0 50n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 

@@ -8,7 +8,9 @@ from delaytrim import trim, waves
 
 RAMP_US = 10.0
 FIRST_PULSE_US = 60.0
-PERIOD_US = 6.0
+# PHASE is high for the whole 15 us of the NMOS phase between pulses, since the comparator
+# stores its offset in the last microseconds of it.
+PERIOD_US = 19.5
 LOW_US = 4.5
 EDGE_NS = 5.0
 
@@ -27,13 +29,13 @@ def _phase_points(count):
 
 
 def _bit_points(codes, bit):
-    """Each code is set in the PHASE-high gap before its pulse."""
+    """Each code is set 0.5 us into the PHASE-high gap before its pulse, as the search sets it."""
     edge = EDGE_NS / 1000
     points = [(0, "0")]
     level = "0"
     for index, code in enumerate(codes):
         new = "{vdd}" if code >> bit & 1 else "0"
-        change = FIRST_PULSE_US + index * PERIOD_US - 1.0
+        change = FIRST_PULSE_US + index * PERIOD_US - (PERIOD_US - LOW_US) + 0.5
         points += [(change, level), (change + edge, new)]
         level = new
     return points
