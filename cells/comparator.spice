@@ -12,10 +12,10 @@ XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.121
 XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Storage timer. A 1/20 copy of the bias (about 5 nA) charges tcap from each AZ rise, and the
-* burst starts when tcap passes the inverter's mid-rail trip, 5.9 to 8.1 us later over the
-* corners, which leaves at least 4 us of the 15 us for storage with 3 sigma of mismatch. The
-* trip follows VDD/2 and so tracks the corners better than a device threshold would. The copy is
-* long for matching (40 um2), since its mismatch and the bias diode's set the spread.
+* burst starts when tcap passes the inverter's mid-rail trip, 8.0 to 10.2 us later over the
+* corners and at most 11.5 us in 30 mismatch samples at the slow corner, which leaves at least
+* 3.5 us of the 15 us for storage. The trip follows VDD/2 and so tracks the corners better than
+* a device threshold would. The copy is long for matching (40 um2).
 XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * L = 1 um keeps the off leakage far below the charging current at the fast corner
@@ -64,8 +64,8 @@ XMBtail burst_tail IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=4 ad=34.8 a
 XSBtail tail burstb burst_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input switch. During storage the pair's INP gate sits on INN, the decision's common mode,
-* while the ramp is held at 0 by its reset. L = 0.5 um keeps the off switch from joining the
-* threshold and the ramp at the fast corner.
+* while the ramp is held at 0 by its reset. L = 0.5 um for less leakage between the threshold
+* and the ramp while a switch is off.
 XSIT g1 store INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIR g1 rsel INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -87,8 +87,8 @@ XM3 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58
 XM4 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Store switch and store. The store lies between x1 and XM8's gate, so that XM8 follows x1 as
-* a mirror during the decision and carries the stored correction on top. It is 1 pF, 40 times
-* XM8's gate, so that the mirror keeps 97% of its gain and the switch's charge stays near 0.1 mV.
+* a mirror during the decision and carries the stored correction on top. It is 1 pF, about 40 times
+* XM8's gate, so that the mirror keeps about 97% of its gain and the switch's charge moves it little.
 * A transmission gate, because x2 sits mid-rail during storage. L = 0.5 um for less leakage
 * from the store while x2 is low before the crossing.
 XSSN x2 store vs VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,11 +115,11 @@ XSBstage2 s2 burstb burst_stage2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16
 XMO o2 g2 s2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOL o2 vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Second-stage storage. The branch currents of the folded stage differ from die to die by far
-* more than their offsets, so the level where x2 balances and the level where XMO trips part by
-* 20 mV or more, and x2 needs that much more swing in the decision. During storage XMO is a
-* diode on its load, and the coupling capacitor keeps the difference, so that after storage XMO
-* trips where x2 balances. 200 fF is 20 times XMO's gate.
+* Second-stage storage. Without it the level where XMO trips lay 14 to 56 mV above the level
+* where x2 balances over mismatch samples at the slow corner, and x2 needed that much more swing
+* in the decision. During storage XMO is a diode on its load, and the coupling capacitor keeps
+* the difference, so that after storage XMO trips where x2 balances. 200 fF is about 40 times
+* XMO's gate.
 XCC x2 g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * o2 sits at VDD before the crossing, where an off PMOS of L = 0.5 um charged g2 by 2.5 mV/us
 * at the fast corner and tripped the comparator early at 35 mV/us. The PMOS is 4 um long, and

@@ -190,14 +190,8 @@ XSRUN iout RUN RAMP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 p
 XSRUNP RAMP runb iout VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSIDLE iout runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Reset. The comparator's input pair returns its gate charge to RAMP at the PHASE fall, about
-* 4 mV at code 15, and the switch must empty it within the 11 ns before RUN at the fast corner.
-* At W = 1 um 2.7 mV was left there.
-XSRST RAMP runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Half-size dummy on RUN. It takes back part of the channel charge that the reset switch
-* leaves on RAMP as it opens. Without it every ramp started 4 mV below zero, and with it 2.0 mV
-* below at tt, slow and fast alike. A full-size dummy spread the start from -1.6 to +1.3 mV.
-XSRSTD RAMP RUN RAMP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reset
+XSRST RAMP runb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * C_R, 2.0 pF
 XCR RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5

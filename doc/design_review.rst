@@ -35,8 +35,8 @@ Before design work began, the plan was read against the specification in indepen
    * - 5
      - Any die at the slow corner. A 20 um2 pair has an offset near 4 mV, about 66 ns at code 0, and TRIM does not remove it.
      - blocks the product on silicon
-     - Not fixed yet. The planned offset storage during the NMOS phase is not built. The comparator measured 6.9 mV of offset sigma at the slow corner in a 30-sample run, about 99 ns at code 0. AZ is used today only to collapse the first stage before each pulse.
-     - Pending (comparator offset storage), with the yield model.
+     - The comparator stores its offset in the last microseconds of every PHASE high. The mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its own trip point on a coupling capacitor. The trip error at the slow corner falls from 9.1 mV sigma to 0.24 mV sigma (30 samples), against a bound of 0.37 mV. The residual goes into the yield model, which is not built yet.
+     - ``offset`` bench (comparator_offset, comparator_offset_unstored) at slow with 30 samples, ``storage_loop`` bench (storage_loop_margin) at every corner, and the planted fault ``burst_on_run_only``.
    * - 6
      - The loop bench at every corner. Without ``vcc`` the d_cosim bridges assume 3.3 V logic, the search stays in reset at code 8, and 150 mV still passes with a dead search.
      - blocks the loop rows and hides a dead search
@@ -57,3 +57,8 @@ Before design work began, the plan was read against the specification in indepen
      - blocks ref_startup in effect
      - The start-up measurement fails the run unless both final currents lie between 0.5 and 2 times their design values (40 nA and 100 nA) and READY is high at the end.
      - ``startup`` bench and ``tests/test_startup.py`` (stuck core and READY low cases).
+   * - 12
+     - Any die at code 0 once the offset is stored. Storage at the idle tail (25 nA) and the decision at the burst (1.5 uA) weigh the devices' offsets differently, so part of the offset returns at the decision, and a row that reads the stored value at idle bias passes anyway.
+     - blocks code 0 on real dies
+     - A timer in the comparator, fed from its own bias, raises the burst 8.0 to 10.2 us after PHASE rises (at most 11.5 us with mismatch at slow). Storage ends at the PHASE fall with the pair's INP gate on VTH, and a hold keeps the burst on into RUN. With the burst left on RUN alone the same row reads 3.3 mV sigma.
+     - comparator_offset measures the trip of a ramp at burst bias after storage, and the fault ``burst_on_run_only`` stores at the idle tail.
