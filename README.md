@@ -70,6 +70,23 @@ CI took 652 s of wall time on 8 cores against the 30-minute aim. One run of each
 
 Both misses stand in `signoff/pending`.
 
+### Offset storage
+
+The comparator has since been given offset storage, which the run above predates. A timer inside it, fed from its own bias, raises the burst 8 to 10 us after PHASE rises. For the rest of PHASE high the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and the burst stays on into RUN, so the offset is stored at the bias and common mode of the decision. The width benches now hold PHASE high for the whole 15 us between pulses. These figures come from `signoff sim` runs of single benches on the schematic:
+
+| Row | Limit | Figures | Status |
+|---|---|---|---|
+| comparator_offset | at most 0.37 mV sigma | 0.239 mV at slow, 30 samples | met |
+| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 9.10 mV at slow, 30 samples | missed, for comparison only |
+| storage_loop_margin | at least 60 deg | 99.8, 99.0, 106.0 deg (tt, slow, fast) | met |
+| comparator_delay | at most 150 ns | 87.3, 77.3, 98.2 ns (tt, slow, fast) | met |
+| supply_current | at most 2.0 uA | 1.74 uA at tt, 0.8 V | met |
+| code15_after_trim | at most 6% | 1.92% (tt, 1.0 V), 2.43% (slow, 0.8 V) | met |
+| code0_after_trim | at most 10% | 4.09% (tt, 1.0 V), 1.00% (slow, 0.8 V) | met |
+| dnl | at most 0.5 LSB | 0.020 LSB at tt | met |
+
+The offset row's bound is the comparator's share of the random budget at code 0. With the trim's deterministic error, 30 ns is left for random terms at 3.29 sigma, which is 9.1 ns sigma. The `N0` cell takes 6.9 ns, which leaves 5.9 ns for the comparator, and one mV costs up to 16 ns at code 0. At tt the trim bench picks TRIM 7, and the tester's widths are 482 ns at code 0 and 2473 ns at code 15, since the comparator is now about 27 ns faster. The trim bench picks TRIM 3 at slow. One run of each new bench at tt (comparator at every corner) took 27 to 31 s of CPU for comparator, 4 s for one offset sample (125 s for all 30), 2 s for storage_loop, 105 s for trim (both supplies) and 141 to 160 s for dnl.
+
 ## Pins
 
 | Pin | Direction | Level | Function |
