@@ -16,7 +16,7 @@ All figures here are from transistor-level schematics with estimated wire loads,
 | `R_L` | 0.89 MOhm | res_xhigh_po, four segments |
 | `C_R` | 2.0 pF MIM, 2.15 pF with the node's load | cap_mim_m3_1 |
 | `I_R` | 143 nA at TRIM 7 | from `I_H` = 100 nA |
-| `t_d` | 92 to 138 ns at tt | ramp slope 140 to 35 mV/us (comparator bench) |
+| `t_d` | 75 to 98 ns at tt | ramp slope 140 to 35 mV/us, after offset storage (comparator bench) |
 
 ![Pulse width against code](img/width_vs_code.png)
 
@@ -47,8 +47,8 @@ The start-up circuit injects into both cores during the supply ramp and turns it
 | iref | 0.29 uA at 0.8 and 0.9 V |
 | dac | 0.18 uA at code 15 |
 | ramp | 0.14 uA |
-| comparator | 0.12 uA idle, 2.4 uA during the ramp |
+| comparator | 0.11 uA idle, 4.5 uA during storage and the ramp |
 | zcs_latch, pulse_control | under 0.01 uA |
 | zcs_search | 0.05 uA, an estimate, since it runs as RTL |
 
-The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The total, 1.08 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15.
+The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The total, 1.08 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15. With offset storage the comparator bursts for about 6 us of every PHASE high as well, and the supply bench gives 1.69 uA plus the estimate.
