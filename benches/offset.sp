@@ -38,8 +38,8 @@ Xload_bare_p load_bare out_bare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 a
 Vgrid grid 0 pulse(0 1 16.9u 2n 2n 2n 8n)
 Rgrid grid 0 1k
 
-.save v(vdd) v(out_stored) v(out_bare) v(inp_stored) v(inn_stored) v(inp_bare) v(inn_bare) v(az)
-+ v(xstored.store) v(xstored.hold) v(xstored.vs) v(xstored.x2)
+.save v(vdd) v(out_stored) v(out_bare) v(inp_stored) v(inn_stored) v(inp_bare) v(inn_bare)
++ v(xstored.store) v(xstored.hold)
 
 .option method=gear
 .control
