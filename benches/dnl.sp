@@ -12,29 +12,31 @@ Rvout vout_source vout 1
 Vvsw vsw_source 0 0
 Rvsw vsw_source vsw 100
 
-* PHASE on a 6 us period, low for 4.5 us, first fall at 65 us once READY is up.
-* The window holds the longest widths of the mismatch runs at the slow corner.
-Vphase phase_source 0 pwl(0u 0 10u {vdd} 65u {vdd} 65.005u 0 69.5u 0 69.505u {vdd}
-+ 71u {vdd} 71.005u 0 75.5u 0 75.505u {vdd} 77u {vdd} 77.005u 0 81.5u 0 81.505u {vdd}
-+ 83u {vdd} 83.005u 0 87.5u 0 87.505u {vdd} 89u {vdd} 89.005u 0 93.5u 0 93.505u {vdd}
-+ 95u {vdd} 95.005u 0 99.5u 0 99.505u {vdd} 101u {vdd} 101.005u 0 105.5u 0 105.505u {vdd}
-+ 107u {vdd} 107.005u 0 111.5u 0 111.505u {vdd} 113u {vdd} 113.005u 0 117.5u 0 117.505u {vdd}
-+ 119u {vdd} 119.005u 0 123.5u 0 123.505u {vdd} 125u {vdd} 125.005u 0 129.5u 0
-+ 129.505u {vdd} 131u {vdd} 131.005u 0 135.5u 0 135.505u {vdd} 137u {vdd} 137.005u 0
-+ 141.5u 0 141.505u {vdd} 143u {vdd} 143.005u 0 147.5u 0 147.505u {vdd} 149u {vdd}
-+ 149.005u 0 153.5u 0 153.505u {vdd} 155u {vdd} 155.005u 0 159.5u 0 159.505u {vdd})
+* PHASE high for the 15 us NMOS phase between pulses and low for 4.5 us, first fall at
+* 65 us once READY is up. The comparator stores its offset in the last microseconds of every
+* PHASE high. The low window holds the longest widths of the mismatch runs at the slow corner.
+Vphase phase_source 0 pwl(0u 0 10u {vdd} 65u {vdd} 65.005u 0 69.5u 0 69.505u {vdd} 84.5u {vdd}
++ 84.505u 0 89u 0 89.005u {vdd} 104u {vdd} 104.005u 0 108.5u 0 108.505u {vdd} 123.5u {vdd}
++ 123.505u 0 128u 0 128.005u {vdd} 143u {vdd} 143.005u 0 147.5u 0 147.505u {vdd} 162.5u {vdd}
++ 162.505u 0 167u 0 167.005u {vdd} 182u {vdd} 182.005u 0 186.5u 0 186.505u {vdd} 201.5u {vdd}
++ 201.505u 0 206u 0 206.005u {vdd} 221u {vdd} 221.005u 0 225.5u 0 225.505u {vdd} 240.5u {vdd}
++ 240.505u 0 245u 0 245.005u {vdd} 260u {vdd} 260.005u 0 264.5u 0 264.505u {vdd} 279.5u {vdd}
++ 279.505u 0 284u 0 284.005u {vdd} 299u {vdd} 299.005u 0 303.5u 0 303.505u {vdd} 318.5u {vdd}
++ 318.505u 0 323u 0 323.005u {vdd} 338u {vdd} 338.005u 0 342.5u 0 342.505u {vdd} 357.5u {vdd}
++ 357.505u 0 362u 0 362.005u {vdd})
 Rphase phase_source phase 1k
 
 * CODE counts up, each step 0.5 us into PHASE high
-Vcode0 code0_source 0 pwl(0u 0 70u 0 70.005u {vdd} 76u {vdd} 76.005u 0 82u 0 82.005u {vdd}
-+ 88u {vdd} 88.005u 0 94u 0 94.005u {vdd} 100u {vdd} 100.005u 0 106u 0 106.005u {vdd} 112u {vdd}
-+ 112.005u 0 118u 0 118.005u {vdd} 124u {vdd} 124.005u 0 130u 0 130.005u {vdd} 136u {vdd}
-+ 136.005u 0 142u 0 142.005u {vdd} 148u {vdd} 148.005u 0 154u 0 154.005u {vdd})
-Vcode1 code1_source 0 pwl(0u 0 76u 0 76.005u {vdd} 88u {vdd} 88.005u 0 100u 0 100.005u {vdd}
-+ 112u {vdd} 112.005u 0 124u 0 124.005u {vdd} 136u {vdd} 136.005u 0 148u 0 148.005u {vdd})
-Vcode2 code2_source 0 pwl(0u 0 88u 0 88.005u {vdd} 112u {vdd} 112.005u 0 136u 0
-+ 136.005u {vdd})
-Vcode3 code3_source 0 pwl(0u 0 112u 0 112.005u {vdd})
+Vcode0 code0_source 0 pwl(0u 0 70u 0 70.005u {vdd} 89.5u {vdd} 89.505u 0 109u 0 109.005u {vdd}
++ 128.5u {vdd} 128.505u 0 148u 0 148.005u {vdd} 167.5u {vdd} 167.505u 0 187u 0 187.005u {vdd}
++ 206.5u {vdd} 206.505u 0 226u 0 226.005u {vdd} 245.5u {vdd} 245.505u 0 265u 0 265.005u {vdd}
++ 284.5u {vdd} 284.505u 0 304u 0 304.005u {vdd} 323.5u {vdd} 323.505u 0 343u 0 343.005u {vdd})
+Vcode1 code1_source 0 pwl(0u 0 89.5u 0 89.505u {vdd} 128.5u {vdd} 128.505u 0 167.5u 0
++ 167.505u {vdd} 206.5u {vdd} 206.505u 0 245.5u 0 245.505u {vdd} 284.5u {vdd} 284.505u 0
++ 323.5u 0 323.505u {vdd})
+Vcode2 code2_source 0 pwl(0u 0 128.5u 0 128.505u {vdd} 206.5u {vdd} 206.505u 0 284.5u 0
++ 284.505u {vdd})
+Vcode3 code3_source 0 pwl(0u 0 206.5u 0 206.505u {vdd})
 Rcode0 code0_source code0 10k
 Rcode1 code1_source code1 10k
 Rcode2 code2_source code2 10k
@@ -67,7 +69,7 @@ xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase re
 
 .control
 set num_threads=1
-tran 4n 160.5u 0 100n uic
+tran 4n 363u 0 100n uic
 wrdata dnl.dat v(pmos_on) v(phase) v(ready) v(vdd)
 .endc
 
