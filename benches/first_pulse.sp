@@ -15,12 +15,13 @@ Rvsw vsw_source vsw 100
 
 * Time since READY passed half the final supply, in us, on a 1 F integrator. PHASE is made
 * from it, so its first fall comes 0.1 us after READY at every corner, and the later ones
-* follow on a 6 us period, low for 4.5 us.
+* follow on a 19.5 us period, low for 4.5 us, so that the comparator stores its offset in
+* the 15 us of PHASE high before each of them.
 Bsince 0 since I = 1e6 * 0.5 * (1 + tanh(50 * (v(ready) - {vdd} / 2)))
 Csince since 0 1
 Rsince since 0 1e12
-Bphase phase_source 0 V = v(vdd) * (1 - 0.5 * (1 + tanh(400 * (v(since) + 0.65 - 6 * floor((v(since) + 0.65) / 6) - 0.75)))
-+ * 0.5 * (1 + tanh(400 * (5.25 - v(since) - 0.65 + 6 * floor((v(since) + 0.65) / 6)))))
+Bphase phase_source 0 V = v(vdd) * (1 - 0.5 * (1 + tanh(400 * (v(since) + 0.65 - 19.5 * floor((v(since) + 0.65) / 19.5) - 0.75)))
++ * 0.5 * (1 + tanh(400 * (5.25 - v(since) - 0.65 + 19.5 * floor((v(since) + 0.65) / 19.5)))))
 Rphase phase_source phase 1k
 
 * CODE from the run's code parameter, TRIM 7, both following the supply through 10k
@@ -52,7 +53,7 @@ Cready ready 0 5f
 
 .control
 set num_threads=1
-tran 4n 100u 0 50n uic
+tran 4n 160u 0 50n uic
 wrdata first_pulse.dat v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth)
 .endc
 

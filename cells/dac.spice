@@ -31,8 +31,9 @@ XMD7T diode7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 
 XMD7B IBIAS IBIAS diode7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N0 as three composites of two strings of two, each one unit at four times its area
-* Composite F is sized from the measured comparator delay. The stacked diode carries
-* about 4% more than four single units, so F is 0.76 um wide for N0 = 2.91 at tt.
+* Composite F is sized from the measured comparator delay, for N0 = (500 ns - t_d) / 133.3 ns
+* = 2.99 units with t_d = 101 ns at tt. The stacked diode carries about 4% more than four
+* single units, so F is 0.85 um wide.
 XMZA0T zeroa0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZA0B uz IBIAS zeroa0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZA1T zeroa1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,10 +42,10 @@ XMZB0T zerob0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29
 XMZB0B uz IBIAS zerob0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZB1T zerob1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMZB1B uz IBIAS zerob1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZF0T zerof0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.76 l=10 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XMZF0B uz IBIAS zerof0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.76 l=10 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XMZF1T zerof1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.76 l=10 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-XMZF1B uz IBIAS zerof1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.76 l=10 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+XMZF0T zerof0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XMZF0B uz IBIAS zerof0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XMZF1T zerof1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+XMZF1B uz IBIAS zerof1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
 
 * binary units at 10 nA, one drain node a bit
 XMUB0_0 ub0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,7 +3,7 @@
 import math
 
 # units of I_U that the DAC always sources, from VTH(code 0) over the VTH step at tt
-N0 = 2.91
+N0 = 2.99
 
 TARGET_NS = {0: 500.0, 15: 2500.0}
 LIMIT_FRACTION = {0: 0.10, 15: 0.06}

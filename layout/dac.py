@@ -97,7 +97,7 @@ KINDS = {
 SIDE = [
     ("pair", "ub2", 1.0), ("pair", "ub3", 1.0), ("string", "IBIAS", 1.0),
     ("string", "uz", 1.0), ("pair", "ub3", 1.0), ("string", "IBIAS", 1.0),
-    ("string", "uz", 0.76), ("string", "IBIAS", 1.0), ("string", "uz", 1.0),
+    ("string", "uz", 0.85), ("string", "IBIAS", 1.0), ("string", "uz", 1.0),
     ("string", "IBIAS", 1.0), ("dummy", "", 1.0), ("dummy", "", 1.0),
 ]
 CENTRE = [("upper", "ub1", 1.0), ("upper", "ub0", 1.0), ("lower", "ub1", 1.0)]
