@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the plan was read against the specification in independent passes that had only those two documents. Each pass worked concrete cases through the plan by hand, and the faults below were found with their failing cases. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table.
+Before design work began, the plan was read against the specification in independent passes that had only those two documents. Each pass worked concrete cases through the plan by hand, and the faults below were found with their failing cases. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table. Two later reviews follow the first table.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,93 @@ Before design work began, the plan was read against the specification in indepen
      - blocks ref_startup in effect
      - The start-up measurement fails the run unless all three final currents (IX_DAC, IH_RAMP and IB_CMP) lie between 0.5 and 2 times their design values (40, 100 and 100 nA) and READY is high at the end.
      - ``startup`` bench and ``tests/test_startup.py`` (stuck core, stuck comparator bias and READY low cases).
+
+Review after the first circuit
+------------------------------
+
+The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, the reference's loop stability, the drawn DAC) was read by one reviewer with no part in it, by hand calculation, which found cases 10 to 14. The first circuit's results added the repairs R1 to R6. Case 14 concerns the search logic and is open with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 10
+     - Code 0 at slow and at fast on a die 1 sigma from nominal. The budgets had no random line, and the ``N0`` cell (about 14 ns sigma) and a 1 mV residual offset take a 1 sigma die past 50 ns, while 99.9% needs 3.29 sigma to fit.
+     - blocks the product on silicon
+     - The budget has a random line at 3.29 sigma (datasheet, error budget). ``N0`` is three composites of two series by two parallel units, four times the area, and its sigma fell from 0.108 to 0.055 units (14.4 to 7.4 ns at code 0) at slow. The comparator's residual offset is 0.24 mV sigma, 3.8 ns. Together 8.3 ns sigma, or 27 ns at 3.29 sigma, against the 30 ns that the deterministic terms leave.
+     - ``make mismatch`` (block sigmas and 30 trimmed samples at slow, in the mismatch record) and the comparator_offset row.
+   * - 11
+     - Code 15 at slow with a die whose ``I_U/I_R`` is 8% high. The mismatch of the two reference cores and their copies scales the whole width, and only 3.4 to 3.9% of trim range is left beyond the corners.
+     - blocks the product near the slow and fast corners
+     - Not fixed. The width's scale has about 6.8% sigma at slow (I_X/I_H 6.4%, the DAC's gain 2.0%, the ramp mirror 1.0%), where the spare range takes about 1%. The DAC's bias diode and the ramp mirror now have four times their area. The cores' PMOS mirrors at four times their area bring I_X/I_H only to 4.6%, so area alone would need about 25 times the scale path's devices. A wider trim step is the other lever. Listed as ``scale_mismatch``.
+     - ``make mismatch`` (the TRIM histogram of 30 trimmed samples at slow).
    * - 12
      - Any die at code 0 once the offset is stored. Storage at the idle tail (25 nA) and the decision at the burst (1.5 uA) weigh the devices' offsets differently, so part of the offset returns at the decision, and a row that reads the stored value at idle bias passes anyway.
      - blocks code 0 on real dies
      - A timer in the comparator, fed from its own bias, raises the burst 8.0 to 10.2 us after PHASE rises (at most 11.5 us with mismatch at slow). Storage ends at the PHASE fall with the pair's INP gate on VTH, and a hold keeps the burst on into RUN. With the burst left on RUN alone the same row reads 3.3 mV sigma.
      - comparator_offset measures the trip of a ramp at burst bias after storage, and the fault ``burst_on_run_only`` stores at the idle tail.
+   * - 13
+     - A missed comparator at slow. The ramp is near 0.33 V at 5 us, above the 0.2 V that the PMOS pair takes, so a ceiling that reads the ramp directly trips late or sits at its input limit.
+     - costs margin on ceiling_end
+     - The ceiling compares a capacitive tap of 0.58 of the ramp with a level of I_H times 3.5 MOhm of res_xhigh_po. Both follow the ramp's scale, and the level follows the trim (case C1).
+     - ``ceiling`` bench (ceiling_end) at every corner, and ``make crossings`` at seven crossings.
+   * - R1
+     - The width benches' solver tolerances moved single widths by up to 77 ns at ff, 0 C and 1.0 V (DNL 0.34 LSB against 0.006).
+     - blocks every width row in effect
+     - One breakpoint guard for the width benches and the loop, around each pulse start and end and while STOP is high.
+     - ``make convergence``: every width within 2 ns of a fixed 0.5 ns step at ff, 0 C, 1.0 V and at slow (convergence record).
+   * - R2
+     - The comparator keeps its full offset, 6.9 mV sigma at slow, about 99 ns at code 0.
+     - blocks the product on silicon
+     - Offset storage, cases 5 and 12.
+     - comparator_offset and storage_loop_margin rows.
+   * - R3
+     - No loop-gain run of the two beta multipliers.
+     - blocks ref_stability
+     - A ``stability`` bench opens each core's loop at its PMOS mirror gate, drives it at its running level with the start-up held off, and runs ``.ac``.
+     - ``stability`` bench (ref_stability) at every corner.
+   * - R4
+     - The ceiling ends a missed pulse after 9.4 us at slow, because its trip follows the NMOS threshold.
+     - misses ceiling_end
+     - Case 13.
+     - ``ceiling`` bench at every corner.
+   * - R5
+     - Power-up. (a) The first pulses after READY are long while the DAC's bias settles. (b) A PHASE fall inside the early-ramp READY glitch. (c) IB_CMP is not metered.
+     - costs accuracy and reliability
+     - (a) A weaker xhp injector and a skewed inverter on the settling delay, so READY waits out the xhp core's tail. (b) The powerup bench pulls PHASE low inside the glitch and fails on any pulse there. (c) The startup bench holds IB_CMP to the same band and settling.
+     - ``first_pulse`` bench (first_pulse_code0, first_pulse_code15), ``powerup`` bench (powerup_ramp_pulses, powerup_glitch_covered), ``startup`` bench.
+   * - R6
+     - A checkout under a path with capital letters: ngspice lowercases the d_cosim path, and the loop runs with dead logic.
+     - breaks the loop bench
+     - The compiled search is copied into the run folder and named there without a folder.
+     - One loop run at tt and 60 mV from a checkout under ``/tmp/ZCS_Caps/Timer_Check``: settled in 8 cycles, 0.85 mA at turn-off.
+
+Review of the changed plan
+--------------------------
+
+The offset storage, the ceiling, the READY change and the DAC's composites were then described in a short text and given, with the specification and the first plan, to one reviewer with no part in them. The reviewer worked cases by hand and with small decks of the kit's devices, and found the two faults below, both in the ceiling as it then stood. The reviewer checked and found sound: the storage loop's settling from a full disturbance or from either rail (within 1 uV by the window's end), charge injection at the end of storage (about 0.05 mV at the input), droop before the crossing, the input switch's delay (at most 3.2 ns), the DAC's steps at 3.29 sigma (step 7 to 8 at 4.4 sigma from negative), the supply current with the storage burst, and the READY glitch against the gate thresholds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - A trimmed die at ff and 70 C. The ceiling's level came from ramp-mirror units, whose current falls as 1/(40 + TRIM), so the ceiling did not follow the width through the trim, and its 4/1 um pair had about 9 mV of offset sigma. At -3.29 sigma the ceiling came to about 2.5 us against a code-15 end of 2.55 us, and at ss, 0 C, TRIM 1 it reached 6.3 us at +3.29 sigma.
+     - costs margin and reliability
+     - The ceiling has its own bias, a quarter copy of I_H from iref, so its level is I_H times R and follows the trim as the ramp does. The pair is 8/2 um (about 4 mV sigma) on a 24/4 um load, and the detector stays biased.
+     - ``ceiling`` bench at every corner and ``make crossings``. The reviewer's case with 30 samples on a trimmed die at ff, 70 C has not been run and is listed as ``ceiling_mismatch``.
+   * - C2
+     - Switching the ceiling's level and tail branches with RUN stepped their drains and kicked the ramp mirror's gate by 1.65 mV at tt, so code 0 ended up to 10 ns early.
+     - costs margin (most of the code-0 budget's spare)
+     - The ceiling's branches sit on their own bias diode (ICEIL) and no longer switch.
+     - ``trim`` bench at every corner (code 0 within 2.9% after trim).
