@@ -75,7 +75,7 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
    * - 10
      - Code 0 at slow and at fast on a die 1 sigma from nominal. The budgets had no random line, and the ``N0`` cell (about 14 ns sigma) and a 1 mV residual offset take a 1 sigma die past 50 ns, while 99.9% needs 3.29 sigma to fit.
      - blocks the product on silicon
-     - The budget has a random line at 3.29 sigma (datasheet, error budget). ``N0`` is three composites of two series by two parallel units, four times the area, and its sigma fell from 0.108 to 0.055 units (14.4 to 7.4 ns at code 0) at slow. The comparator's residual offset is 0.24 mV sigma, 3.8 ns. Together 8.3 ns sigma, or 27 ns at 3.29 sigma, against the 30 ns that the deterministic terms leave.
+     - The budget has a random line at 3.29 sigma (datasheet, error budget). ``N0`` is three composites of two series by two parallel units, four times the area, and its sigma fell from 0.108 to 0.060 units (14.4 to 8.0 ns at code 0) at slow. The comparator's residual offset is 0.24 mV sigma, 3.8 ns. Together 8.9 ns sigma, or 29 ns at 3.29 sigma, against the 36 ns that the measured deterministic error (2.9%) leaves. Thirty trimmed dies at slow give code 0 a sigma of 11.5 ns and a worst sample 9.0% long.
      - ``make mismatch`` (block sigmas and 30 trimmed samples at slow, in the mismatch record) and the comparator_offset row.
    * - 11
      - Code 15 at slow with a die whose ``I_U/I_R`` is 8% high. The mismatch of the two reference cores and their copies scales the whole width, and only 3.4 to 3.9% of trim range is left beyond the corners.

@@ -131,7 +131,13 @@ Two commands do all the set-up on a fresh machine and run the work:
 
     signoff sim signoff/delaytrim.toml BENCH --corner tt
 
-The other tools are ngspice 45 (with d_cosim), Icarus Verilog and Python 3 with numpy and pytest, whose packages `make setup` installs from `requirements.txt`.
+Three records are too long for CI and are made by their own targets, each written to `doc/` by its script with the run's date and commit:
+
+    make convergence   # the width benches as CI runs them against a fixed 0.5 ns step, at ff, 0 C, 1.0 V and at slow
+    make crossings     # each block's shortest bench at seven crossings of the specification's ranges
+    make mismatch      # block sigmas and 30 trimmed dies at the slow corner
+
+The other tools are ngspice 45 (with d_cosim), Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) for the layout script, and Python 3 with numpy and pytest, whose packages `make setup` installs from `requirements.txt`.
 
 ## Layout of the repository
 
@@ -143,6 +149,7 @@ The other tools are ngspice 45 (with d_cosim), Icarus Verilog and Python 3 with 
 | `benches/` | ngspice decks, and the trim and loop command benches that run the production trim first |
 | `delaytrim/` | the production trim procedure and the measurements that the benches print |
 | `sizing/` | gm/ID tables with their sweep, the resistor temperature record and the first-cut sizing |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
-| `doc/` | the datasheet, the design review and notes on design failures |
-| `tests/` | unit tests of the Python code |
+| `signoff/` | the sign-off configurations (the timer, and the drawn DAC), the locked limits and the pending list |
+| `verify/` | runs made outside CI: the width benches against a fine fixed step, the crossings, and mismatch at the slow corner |
+| `doc/` | the datasheet, the design review, the generated records of the `verify/` runs and notes on design failures |
+| `tests/` | unit tests of the Python code, and the planted faults' patches |

@@ -2,7 +2,7 @@
 
 The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay of 11 to 46 ns, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. The search logic moves CODE one step up on EARLY and one step down otherwise at each PHASE rise.
 
-All figures here are from transistor-level schematics with estimated wire loads, in the run recorded in the README's results (CI on commit a8f8216), unless a block testbench is named. No block is drawn or extracted yet.
+Each figure names its view and its run. "Extracted" means the drawn DAC's capacitance-only extraction with every other block on its schematic, and "schematic" means every block on its schematic with estimated wire loads. Unless a bench is named, figures come from the whole run that the README's results cite.
 
 ## Pulse width
 
@@ -11,22 +11,55 @@ All figures here are from transistor-level schematics with estimated wire loads,
 | Width at code 0 | 0.5 us target | after trim |
 | Width at code 15 | 2.5 us target | after trim |
 | Step | 133.3 ns target | equal steps |
-| `N0` | 2.91 units of `I_U` | always on in the DAC |
+| `N0` | 2.99 units of `I_U` | always on in the DAC, three composites |
 | `I_U` | 10 nA | DAC unit, mirrored from `I_X` = 40 nA |
-| `R_L` | 0.89 MOhm | res_xhigh_po, four segments |
-| `C_R` | 2.0 pF MIM, 2.15 pF with the node's load | cap_mim_m3_1 |
-| `I_R` | 143 nA at TRIM 7 | from `I_H` = 100 nA |
-| `t_d` | 75 to 98 ns at tt | ramp slope 140 to 35 mV/us, after offset storage (comparator bench) |
+| `R_L` | 0.89 MOhm | res_xhigh_po, four segments between dummies |
+| `C_R` | 1.93 pF MIM, about 2.2 pF with the ceiling tap and the node's load | cap_mim_m3_1 |
+| `I_R` | about 140 nA at TRIM 7 | from `I_H` = 100 nA |
+| `t_d` | 77 to 98 ns at 70 mV/us | tt, slow, fast, after offset storage (comparator bench, schematic) |
 
 ![Pulse width against code](img/width_vs_code.png)
-
-The width at tt, 0.9 V and 27 C with TRIM 7 runs from 506 ns at code 0 to 2505 ns at code 15, with a mean step of 133.3 ns and a smallest step of 132.4 ns (dnl bench).
 
 ## Production trim
 
 TRIM moves unit devices of the ramp mirror from its output side to its input side, 40 + TRIM units in and 60 - TRIM units out, so the delay factor `(40 + TRIM) / (60 - TRIM)` rises from 0.667 to 1.222 in steps of about 4.2%. The tester measures the widths at codes 0 and 15 at 27 C and 0.9 V with TRIM at 7 and calls `delaytrim.trim.pick`. It splits each width into the ramp part `step * (N0 + CODE)`, which scales with the delay factor, and `t_d`, which does not, predicts both widths for every TRIM, and picks the TRIM whose worse error, each counted against its own limit (10% at code 0, 6% at code 15), is smallest when both widths are aimed 0.55% short. The aim splits the drift of res_high_po evenly between 0 C (-1.3%) and 70 C (+2.4%).
 
-For example, the slow die gives 598 ns and 3004 ns at TRIM 7 on the tester, gets TRIM 2, and then gives 520 ns and 2499 ns at 0 C and 0.8 V (trim bench). The loop bench runs the same procedure before its 20 cycles, so every closed-loop figure is that of a trimmed die.
+For example, the slow die gives 588 ns and 2922 ns at TRIM 7 on the tester, gets TRIM 3, and then gives 514 ns and 2484 ns at 0 C and 0.8 V (trim bench, extracted, `signoff sim` on the final design). The trim bench picks TRIM 7 at tt and 13 at fast, so two codes of range are left at the slow end and two at the fast end. The loop bench runs the same procedure before its 20 cycles, so every closed-loop figure is that of a trimmed die.
+
+## Error budget after trim
+
+The deterministic terms are measured: the trim bench gives the worst error over the three corners at 0.8 and 1.0 V. The random terms are offsets common to every code, which the trim cannot remove, and they must fit at 3.29 sigma (99.9%). The scale mismatch of the references and the mirrors is taken up by the trim as long as it stays inside the trim's range.
+
+| Term | Code 0 | Code 15 | Source |
+|---|---|---|---|
+| deterministic, worst corner and supply | 2.9% (14 ns) | 2.1% | trim bench at tt, slow, fast |
+| `N0` cell, sigma | 8.0 ns | 8.0 ns | `benches/scale_blocks.sp`, 30 samples at slow |
+| comparator residual offset, sigma | 3.8 ns (0.24 mV at 16 ns/mV) | 3.8 ns | comparator_offset row, 30 samples at slow |
+| random at 3.29 sigma | 29 ns | 29 ns (1.2%) | |
+| total | 43 ns against 50 ns | 3.3% against 6% | |
+
+The mismatch record measures the same thing directly on 30 trimmed dies at slow (`make mismatch`, extracted): code 0 comes out at 509 ns mean with 11.5 ns sigma, since the units' mismatch at code 15 also moves the trim, and its worst sample is 9.0% long, inside the 10% limit.
+
+The supply line of the first budget (0.5%) is not met: the ramp mirror's gain rises 1.4% from 0.8 to 1.0 V, and the trimmed width moves 0.8 to 1.3% over the supply range. It is inside the measured deterministic figure above.
+
+The scale mismatch is not yet within range. At slow the width's scale has about 6.8% sigma (I_X/I_H 6.4%, the DAC's gain 2.0%, the ramp mirror 1.0%), while the corners leave about 4% of trim range at each end. The mismatch record (`make mismatch`) gives the trimmed widths and the TRIM histogram over 30 samples at slow.
+
+## Offset storage
+
+The comparator's first stage is a PMOS pair folded into NMOS sinks, with a PMOS mirror load, and a second stage that is a PMOS common-source device. Its own offset (6.9 mV sigma at slow in the first circuit, 9.1 mV in the present one without storage) is stored in every NMOS phase.
+
+A timer inside the comparator, a 1/20 copy of its bias charging a small MIM capacitor from each PHASE rise, raises the burst bias 8.0 to 10.2 us after PHASE rises (tt, slow, fast, at most 11.5 us with mismatch at slow). From then until PHASE falls the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to the mirror's diode, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and a hold, timed by the same RC as the break-before-make delay with twice its capacitor, keeps the burst on until RUN takes over. The offset is therefore stored at the bias and the common mode of the decision.
+
+| Figure | Value | Run |
+|---|---|---|
+| trip error sigma after storage | 0.24 mV at slow | comparator_offset, 30 samples, schematic |
+| trip error sigma without storage | 9.1 mV at slow | comparator_offset_unstored, 30 samples, schematic |
+| phase margin of the storage loops | 99.8, 99.0, 106.0 deg | storage_loop, tt, slow, fast, schematic |
+| `t_d` at 70 mV/us, VTH = 0.1 V | 87.3, 77.3, 98.2 ns | comparator bench, tt, slow, fast, schematic |
+
+## Ramp ceiling
+
+A ceiling detector ends any pulse that the comparator misses. A capacitive tap takes about 0.58 of the ramp, and a small two-stage comparator compares it with a level of a quarter copy of I_H (from iref's IB_CEIL output) times 3.5 MOhm of res_xhigh_po, about 0.13 V at tt. The level is I_H times R and the ramp's current is I_H times the trim's ratio, so the ceiling follows the ramp's scale through the corners and the trim. The detector has its own bias diode and stays biased between pulses (about 0.12 uA), since switching its branches kicked the ramp mirror's gate. With STOP held low at CODE 15 and TRIM 7, the ceiling ends the pulse after 4.3 us at tt, 5.5 us at slow and 3.3 us at fast, and after 3.3 to 5.6 us over the seven crossings (schematic).
 
 ## Closed loop
 
@@ -38,7 +71,7 @@ At 60 mV the zero crossing lies between codes 0 and 1, and the search walks down
 
 ![Reference start-up](img/reference_start.png)
 
-The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has decayed, so the first pulse after READY is within 0.41% of the width that the timer settles to at code 0 and within 0.27% at code 15. Note that READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp. A PHASE fall in that window starts no pulse at any corner.
+The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has mostly decayed. The first pulse after READY is within 1.2% of the width that the timer settles to at code 0 and within 1.03% at code 15 (first_pulse bench, extracted; the 1.03% at tt is over its 1% row and open). READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp, and a PHASE fall in that window starts no pulse at any corner (powerup bench). The loops of both beta-multiplier cores keep at least 8.9 dB of margin below unity gain (stability bench, slow).
 
 ## Supply current
 
@@ -46,9 +79,15 @@ The start-up circuit injects into both cores during the supply ramp and turns it
 |---|---|
 | iref | 0.29 uA at 0.8 and 0.9 V |
 | dac | 0.18 uA at code 15 |
-| ramp | 0.14 uA |
+| ramp | 0.14 uA, and 0.12 uA for the ceiling detector |
 | comparator | 0.11 uA idle, 4.5 uA during storage and the ramp |
 | zcs_latch, pulse_control | under 0.01 uA |
 | zcs_search | 0.05 uA, an estimate, since it runs as RTL |
 
-The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The total, 1.08 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15. With offset storage the comparator bursts for about 6 us of every PHASE high as well, and the supply bench gives 1.69 uA plus the estimate.
+The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 6 us of every PHASE high for the storage as well as during the ramp. The total, 1.76 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15 (`signoff sim`, tt, 0.8 V, extracted).
+
+## Layout
+
+The DAC is drawn common-centroid by `layout/dac.py`, a block of 79.4 by 47.0 um. Its unit sources, the three `N0` composites and the eight strings of the bias diode lie symmetrically about the array's centre, with dummy columns at both ends, and R_L's four segments lie between five dummy segments. The other blocks are not drawn yet.
+
+![DAC layout](img/dac_layout.png)
