@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from delaytrim.waves import MeasureError, crossings, pulses, read_table, run_dir
+from delaytrim.waves import MeasureError, crossings, post_main, pulses
 
 COLUMNS = ["pmos_on", "phase", "ready", "vdd", "vth"]
 
@@ -81,16 +81,7 @@ def evaluate(table):
 
 
 def main():
-    try:
-        figures, failures = evaluate(read_table(run_dir() / "first_pulse.dat", COLUMNS))
-    except MeasureError as error:
-        print(f"first_pulse: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for reason in failures:
-        print(f"first_pulse: {reason}", file=sys.stderr)
-    return 1 if failures else 0
+    return post_main("first_pulse", "first_pulse.dat", COLUMNS, evaluate)
 
 
 if __name__ == "__main__":

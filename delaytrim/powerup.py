@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from delaytrim.waves import MeasureError, crossings, read_table, run_dir, value_at
+from delaytrim.waves import MeasureError, crossings, post_main, value_at
 
 COLUMNS = ["phase", "pmos_on", "ready", "vdd"]
 MIN_BBM = 10e-9
@@ -113,17 +113,7 @@ def evaluate(table):
 
 
 def main():
-    try:
-        table = read_table(run_dir() / "powerup.dat", COLUMNS)
-        figures, failures = evaluate(table)
-    except MeasureError as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for reason in failures:
-        print(f"powerup: {reason}", file=sys.stderr)
-    return 1 if failures else 0
+    return post_main("powerup", "powerup.dat", COLUMNS, evaluate)
 
 
 if __name__ == "__main__":

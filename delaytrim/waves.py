@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -89,3 +90,17 @@ def pulses(time, signal, level):
     if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
         raise MeasureError("edges are out of order")
     return list(zip(rises, falls - rises))
+
+
+def post_main(name, filename, columns, evaluate):
+    """A post's main: evaluate the run's table, print its figures, and fail on any reason given."""
+    try:
+        figures, failures = evaluate(read_table(run_dir() / filename, columns))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    for reason in failures:
+        print(f"{name}: {reason}", file=sys.stderr)
+    return 1 if failures else 0

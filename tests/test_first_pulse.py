@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from delaytrim import first_pulse
+from delaytrim import first_pulse, waves
 from delaytrim.waves import MeasureError
 
 VDD = 0.9
@@ -57,7 +57,7 @@ def record(tmp_path, widths, starts=None, ready=None):
 
 
 def figures_of(path):
-    return first_pulse.evaluate(first_pulse.read_table(path, first_pulse.COLUMNS))
+    return first_pulse.evaluate(waves.read_table(path, first_pulse.COLUMNS))
 
 
 def test_known_error_of_a_long_first_pulse(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from delaytrim import powerup
+from delaytrim import powerup, waves
 from delaytrim.waves import MeasureError
 
 VDD = 0.9
@@ -63,7 +63,7 @@ def record(tmp_path, pulse_starts=(55.012e-6, 95.012e-6), ready_at=30e-6, width=
 
 
 def figures_of(path):
-    return powerup.evaluate(powerup.read_table(path, powerup.COLUMNS))
+    return powerup.evaluate(waves.read_table(path, powerup.COLUMNS))
 
 
 def test_clean_power_up(tmp_path):

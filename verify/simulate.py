@@ -3,6 +3,7 @@
 import re
 import subprocess
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,3 +95,12 @@ def run(config, bench, corner, out, extra=()):
     if done.returncode != 0:
         raise RunError(f"{' '.join(command)} exited {done.returncode}:\n{text[-2000:]}")
     return figures(text, bench, corner), text
+
+
+def provenance():
+    """When and from which commit a record is made, and whether the cells or benches differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "delaytrim", "layout"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    when = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"on {when}, from commit {commit}" + (" with uncommitted changes to the cells or benches" if dirty else "")
