@@ -24,84 +24,23 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on commit a8f8216, 2026-12-22 (UTC), in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN. At that commit no block was drawn, so all are from transistor-level schematics with junction areas and estimated wire loads, and no row was signed off. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone, named with the table, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| code15_after_trim | at most 6% | 2.13% | slow, 1.0 V | met |
-| code0_after_trim | at most 10% | 4.00% | slow, 0.8 V | met |
-| dnl | at most 0.5 LSB | 0.010 LSB | slow | met |
-| steps_positive | at least 0 ns | 70.7 ns | slow, sample 23 of 30 | met |
-| ref_startup | at most 100 us | 42.9 us | slow | met |
-| zcs_typical | at most 2.0 mA | 1.02 mA | tt, 150 mV | met |
-| search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | met |
-| zcs_current | at most 2.0 mA | 1.14 mA | slow, 60 mV | met |
-| supply_current | at most 2.0 uA | 1.13 uA | tt, 0.8 V | met, search logic estimated |
-| model_agreement | at most 40 ns | | | not built |
-| yield (stretch) | at least 99.9% | | | not built |
-| rtl_bench, rtl_reset | 0 | | | not built |
-| flow_violations, flow_setup, flow_hold | 0 | | | not built |
+RESULTS_TABLES
 
-The project's own rows, one for each design-review case that no locked row sees:
+## What is drawn
 
-| Row | Limit | Figures (tt, slow, fast) | Status |
-|---|---|---|---|
-| comparator_delay | at most 150 ns | 113.9, 101.1, 117.3 ns | met |
-| latch_decision | -0.5 to 0.5 mA | 0.013, 0.102, -0.006 mA | met |
-| ceiling_end | 3 to 6 us | 5.62, 9.42, 3.25 us | missed at slow, pending |
-| powerup_no_early_pulse | at most 0 | 0, 0, 0 | met |
-| powerup_break_before_make | at least 10 ns | 20.1, 46.4, 11.4 ns | met |
-
-At tt the width runs from 506 ns at code 0 to 2505 ns at code 15 with TRIM 7. The trim bench picks TRIM 7 at tt, 2 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV. The supply figure is 1.08 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
-
-CI took 652 s of wall time on 8 cores against the 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while up to five runs shared the 8 cores, took this much CPU:
-
-| Bench | CPU | Aim |
-|---|---|---|
-| loop (tester trim, then 20 cycles at 60 mV) | 250 s | 240 s, missed |
-| dnl (16 pulses) | 68 s | 60 s, missed |
-| powerup | 39 s | 60 s |
-| trim (two runs of two pulses) | 34 s | 60 s |
-| supply (0.8 V) | 33 s | 60 s |
-| ceiling | 16 s | 60 s |
-| startup | 14 s | 60 s |
-| comparator | 7 s | 60 s |
-| latch | 6 s | 60 s |
-
-Both misses stand in `signoff/pending`.
-
-## The drawn DAC
-
-The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writes `build/gds/dac.gds`, a block of 79.4 by 47.0 um. Its PMOS sources form one array of 27 diffusion columns through two gate rows of IBIAS. Each bit's units, the three N0 composites and the eight strings of the bias diode lie symmetrically about the array's centre, and two dummy columns close each end. The steering switches, one pair for each bit and for N0, and the code inverters sit beside the array. R_L's four segments lie under it, each between two dummy segments. An n-tap ring ties the well to VDD and a p-tap ring around the block is VSS.
+The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writes `build/gds/dac.gds`, a block of 79.4 by 47.0 um. Its PMOS sources form one array of 27 diffusion columns through two gate rows of IBIAS. Each bit's units, the three N0 composites and the eight strings of the bias diode lie symmetrically about the array's centre, and two dummy columns close each end. The steering switches, one pair for each bit and for N0, and the code inverters sit beside the array. R_L's four segments lie under it, each between two dummy segments. An n-tap ring ties the well to VDD and a p-tap ring around the block is VSS. `signoff run signoff/dac.toml` signs off its DRC (KLayout's deck and Magic's full rules), its LVS, its extraction, a row of its own on the threshold's steps at static codes (vth_dnl, at most 0.1 LSB: 0.0045, 0.0053 and 0.0029 LSB at tt, slow and fast), and a planted layout fault, one bit-3 pair's drain on the dummies' net, which LVS and vth_dnl both catch.
 
 ![DAC layout](doc/img/dac_layout.png)
 
-Every bench that holds the DAC simulates its capacitance-only extraction. `signoff run signoff/dac.toml` signs off its DRC, LVS and extraction, a row of its own on the threshold's steps at static codes, and a planted layout fault. These figures come from single `signoff sim` runs without mismatch:
+## Records outside CI
 
-| Figure | Corner | Extracted DAC | DAC schematic |
-|---|---|---|---|
-| width at code 0 (dnl) | tt | 505.2 ns | 505.4 ns |
-| width at code 15 (dnl) | tt | 2416.9 ns | 2418.4 ns |
-| dnl_max_lsb (dnl) | tt | 0.0079 LSB | 0.0068 LSB |
-| dnl_max_lsb (dnl) | slow | 0.0107 LSB | 0.0098 LSB |
-| vth_dnl_lsb (dac_steps) | tt, slow, fast | 0.0045, 0.0053, 0.0029 LSB | 0.0006 LSB at tt |
+Three runs are too long for CI. Each is a make target whose script writes its record to `doc/` with the date and the commit it ran on.
 
-### Offset storage
-
-The comparator has since been given offset storage, which the run above predates. A timer inside it, fed from its own bias, raises the burst 8 to 10 us after PHASE rises. For the rest of PHASE high the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and the burst stays on into RUN, so the offset is stored at the bias and common mode of the decision. The width benches now hold PHASE high for the whole 15 us between pulses. These figures come from `signoff sim` runs of single benches on the schematic:
-
-| Row | Limit | Figures | Status |
-|---|---|---|---|
-| comparator_offset | at most 0.37 mV sigma | 0.239 mV at slow, 30 samples | met |
-| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 9.10 mV at slow, 30 samples | missed, for comparison only |
-| storage_loop_margin | at least 60 deg | 99.8, 99.0, 106.0 deg (tt, slow, fast) | met |
-| comparator_delay | at most 150 ns | 87.3, 77.3, 98.2 ns (tt, slow, fast) | met |
-| supply_current | at most 2.0 uA | 1.74 uA at tt, 0.8 V | met |
-| code15_after_trim | at most 6% | 1.92% (tt, 1.0 V), 2.43% (slow, 0.8 V) | met |
-| code0_after_trim | at most 10% | 4.09% (tt, 1.0 V), 1.00% (slow, 0.8 V) | met |
-| dnl | at most 0.5 LSB | 0.020 LSB at tt | met |
-
-The offset row's bound is the comparator's share of the random budget at code 0. With the trim's deterministic error, 30 ns is left for random terms at 3.29 sigma, which is 9.1 ns sigma. The `N0` cell takes 6.9 ns, which leaves 5.9 ns for the comparator, and one mV costs up to 16 ns at code 0. At tt the trim bench picks TRIM 7, and the tester's widths are 482 ns at code 0 and 2473 ns at code 15, since the comparator is now about 27 ns faster. The trim bench picks TRIM 3 at slow. One run of each new bench at tt (comparator at every corner) took 27 to 31 s of CPU for comparator, 4 s for one offset sample (125 s for all 30), 2 s for storage_loop, 105 s for trim (both supplies) and 141 to 160 s for dnl.
+- `make convergence` runs the width benches as CI runs them against the same decks at a fixed 0.5 ns step, with no breakpoint guard, at ff, 0 C, 1.0 V and at slow. CONVERGENCE_SENTENCE
+- `make crossings` runs each block's shortest bench at seven crossings of the specification's ranges (ss at 70 C, ff at 0 C, ff at 70 C and 0.8 V, tt with passives high at 70 C and low at 0 C, sf and fs at 27 C). No row is missed at any of them (record of 2026-12-22 04:35 UTC, commit 9829dbc).
+- `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow corner. The width's scale has 6.7% sigma (I_X/I_H 6.5%, the DAC's gain 1.7%, the ramp mirror 1.0%), the N0 cell 8.0 ns sigma at code 0, and after trim code 0 comes out at 509 ns with 11.5 ns sigma and code 15 at 2458 ns with 69 ns sigma. 7 of the 30 dies end at TRIM 0, out of range, and 2 of them miss 6% at code 15 (record of 2026-12-22 04:26 UTC, commit 201e4cc).
 
 ## Pins
 
@@ -118,7 +57,7 @@ The offset row's bound is the comparator's share of the random budget at code 0.
 | EARLY | out | VDD | high when the inductor current was still positive at turn-off |
 | READY | out | VDD | both reference cores settled |
 
-A pulse starts only on a PHASE fall that finds READY high. PMOS_ON rises at least 10 ns after PHASE falls and is held low while PHASE is high. A ceiling on the ramp ends any pulse that the comparator misses, after 5.6 us at tt (3.3 us at fast and 9.4 us at slow, which is still open).
+A pulse starts only on a PHASE fall that finds READY high. PMOS_ON rises at least 10 ns after PHASE falls and is held low while PHASE is high. A ceiling on the ramp ends any pulse that the comparator misses, after 4.3 us at tt, 5.5 us at slow and 3.3 us at fast (ceiling bench at TRIM 7). The comparator stores its offset in the last microseconds of every PHASE high, so PHASE must stay high for its full 15 us.
 
 ## Using it
 
