@@ -13,9 +13,10 @@ XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 p
 
 * Storage timer. A 1/20 copy of the bias (about 5 nA) charges tcap from each AZ rise, and the
 * burst starts when tcap passes the inverter's mid-rail trip, 8.0 to 10.2 us later over the
-* corners and at most 11.5 us in 30 mismatch samples at the slow corner, which leaves at least
-* 3.5 us of the 15 us for storage. The trip follows VDD/2 and so tracks the corners better than
-* a device threshold would. The copy is long for matching (40 um2).
+* corners on an ideal 100 nA bias. The reference gives 78.6 nA at slow, which moves the trip
+* near 13 us and leaves too little of the 15 us for storage in some mismatch samples. The trip
+* follows VDD/2 and so tracks the corners better than a device threshold would. The copy is
+* long for matching (40 um2).
 XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * L = 1 um keeps the off leakage far below the charging current at the fast corner
