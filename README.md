@@ -24,9 +24,62 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone, named with the table, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 3abb791, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF FAIL on zcs_current alone, which was not yet in `signoff/pending` at that commit and is listed there now. Later commits change only comments, documents and the pending list. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
-RESULTS_TABLES
+| Row | Limit | Worst figure | Where | View | Status |
+|---|---|---|---|---|---|
+| code15_after_trim | at most 6% | 2.06% | fast, 0.8 V | extracted DAC | met |
+| code0_after_trim | at most 10% | 2.88% | slow, 0.8 V | extracted DAC | met |
+| dnl | at most 0.5 LSB | 0.013 LSB | slow | extracted DAC | met |
+| steps_positive | at least 0 ns | -67.3 ns | slow, sample 23 of 30 | extracted DAC | missed, pending (the other 29 samples: at least 73.5 ns) |
+| ref_startup | at most 100 us | 43.5 us | slow | schematic | met |
+| ref_stability | at least 6 dB | 8.89 dB | slow | schematic | met |
+| zcs_typical | at most 2.0 mA | 0.90 mA | tt, 60 mV | extracted DAC | met |
+| search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | extracted DAC | met |
+| zcs_current | at most 2.0 mA | 2.16 mA | slow, 60 mV | extracted DAC | missed, pending (1.02 mA worst elsewhere) |
+| supply_current | at most 2.0 uA | 1.81 uA | tt, 0.8 V | extracted DAC | met, search logic estimated |
+| model_agreement | at most 40 ns | | | | not built |
+| yield (stretch) | at least 99.9% | | | | not built |
+| rtl_bench, rtl_reset | 0 | | | | not built |
+| flow_violations, flow_setup, flow_hold | 0 | | | | not built |
+
+The project's own rows, one for each design-review case that no locked row sees:
+
+| Row | Limit | Figures (tt, slow, fast) | View | Status |
+|---|---|---|---|---|
+| comparator_delay | at most 150 ns | 87.3, 77.3, 98.2 ns | schematic | met |
+| comparator_offset | at most 0.37 mV sigma | 0.24 mV at slow, 30 samples | schematic | met |
+| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 9.10 mV at slow, 30 samples | schematic | printed for comparison |
+| storage_loop_margin | at least 60 deg | 99.8, 99.0, 106.0 deg | schematic | met |
+| latch_decision | -0.5 to 0.5 mA | 0.013, 0.102, -0.006 mA | schematic | met |
+| ceiling_end | 3 to 6 us | 4.29, 5.46, 3.31 us | schematic | met |
+| powerup_no_early_pulse | at most 0 | 0, 0, 0 | extracted DAC | met |
+| powerup_break_before_make | at least 10 ns | 20.0, 46.9, 11.4 ns | extracted DAC | met |
+| powerup_ramp_pulses | at most 0 | 0, 0, 0 | extracted DAC | met |
+| powerup_glitch_covered | at least 1 | 2, 3, 1 | extracted DAC | met |
+| first_pulse_code0 | at most 2% | 1.18, 0.62, 0.62% | extracted DAC | met |
+| first_pulse_code15 | at most 1% | 1.03, 0.09, 0.42% | extracted DAC | missed at tt, pending |
+| vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0045, 0.0053, 0.0029 LSB | extracted | met |
+
+At tt the width runs from 493 ns at code 0 to 2459 ns at code 15 with TRIM 7 (dnl bench), and the trim bench picks TRIM 7 at tt, 3 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV at tt. At slow and 60 mV it walks down to code 0 and stays there, because the loop's widths at that corner come out about 116 ns longer than the trim bench's, and the approach cycle at code 1 ends at -2.16 mA. The supply figure is 1.76 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+
+The run's spec check took 1805 s of wall time on 8 cores while a long run outside CI shared them, so CI as a whole is over its 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU:
+
+| Bench | CPU | Aim |
+|---|---|---|
+| loop (tester trim, then 20 cycles at 60 mV) | 417 to 469 s | 240 s, missed |
+| first_pulse (both codes) | 189 s | 60 s, missed |
+| dnl (16 pulses, each after a 15 us PHASE high) | 148 s | 60 s, missed |
+| trim (tester step, then two supplies) | 105 to 116 s | 60 s, missed |
+| ceiling | 40 to 50 s | 60 s |
+| powerup | 46 s | 60 s |
+| comparator | 27 to 37 s | 60 s |
+| startup | 16 to 18 s | 60 s |
+| stability | 8 s | 60 s |
+| offset (one sample) | 4 s | 60 s |
+| storage_loop | 2 s | 60 s |
+
+The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, and from the extracted DAC.
 
 ## What is drawn
 
@@ -40,7 +93,7 @@ Three runs are too long for CI. Each is a make target whose script writes its re
 
 - `make convergence` runs the width benches as CI runs them against the same decks at a fixed 0.5 ns step, with no breakpoint guard, at ff, 0 C, 1.0 V and at slow. CONVERGENCE_SENTENCE
 - `make crossings` runs each block's shortest bench at seven crossings of the specification's ranges (ss at 70 C, ff at 0 C, ff at 70 C and 0.8 V, tt with passives high at 70 C and low at 0 C, sf and fs at 27 C). No row is missed at any of them (record of 2026-12-22 04:35 UTC, commit 9829dbc).
-- `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow corner. The width's scale has 6.7% sigma (I_X/I_H 6.5%, the DAC's gain 1.7%, the ramp mirror 1.0%), the N0 cell 8.0 ns sigma at code 0, and after trim code 0 comes out at 509 ns with 11.5 ns sigma and code 15 at 2458 ns with 69 ns sigma. 7 of the 30 dies end at TRIM 0, out of range, and 2 of them miss 6% at code 15 (record of 2026-12-22 04:26 UTC, commit 201e4cc).
+- `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow corner. The width's scale has 6.7% sigma (I_X/I_H 6.5%, the DAC's gain 1.7%, the ramp mirror 1.0%), the N0 cell 8.0 ns sigma at code 0, and after trim code 0 comes out at 509 ns with 11.5 ns sigma and code 15 at 2458 ns with 69 ns sigma. 7 of the 30 dies end at TRIM 0, the end of the range, and 2 dies miss 6% at code 15 (record of 2026-12-22 04:26 UTC, commit 201e4cc).
 
 ## Pins
 
