@@ -113,11 +113,7 @@ def main():
     except waves.MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for reason in failures:
-        print(f"stability: {reason}", file=sys.stderr)
-    return 1 if failures else 0
+    return waves.report("stability", figures, failures)
 
 
 if __name__ == "__main__":

@@ -92,6 +92,15 @@ def pulses(time, signal, level):
     return list(zip(rises, falls - rises))
 
 
+def report(name, figures, failures):
+    """Prints the figures and the reasons for failing, and returns the exit code."""
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    for reason in failures:
+        print(f"{name}: {reason}", file=sys.stderr)
+    return 1 if failures else 0
+
+
 def post_main(name, filename, columns, evaluate):
     """A post's main: evaluate the run's table, print its figures, and fail on any reason given."""
     try:
@@ -99,8 +108,4 @@ def post_main(name, filename, columns, evaluate):
     except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
-    for reason in failures:
-        print(f"{name}: {reason}", file=sys.stderr)
-    return 1 if failures else 0
+    return report(name, figures, failures)
