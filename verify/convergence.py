@@ -46,11 +46,11 @@ def benches():
     return [
         dnl,
         {"name": "dnl_reference", "deck": str(reference_dnl_deck().relative_to(ROOT)), "post": dnl["post"],
-         "minutes": 60},
+         "minutes": 240},
         {"name": "pulses", "command": "python3 verify/pulse_widths.py bench",
          "cell": ["iref", "dac", "ramp", "comparator", "pulse_control", "zcs_latch"]},
         {"name": "pulses_reference", "command": "python3 verify/pulse_widths.py reference",
-         "cell": ["iref", "dac", "ramp", "comparator", "pulse_control", "zcs_latch"], "minutes": 60},
+         "cell": ["iref", "dac", "ramp", "comparator", "pulse_control", "zcs_latch"], "minutes": 240},
     ]
 
 

@@ -91,7 +91,7 @@ The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writ
 
 Three runs are too long for CI. Each is a make target whose script writes its record to `doc/` with the date and the commit it ran on.
 
-- `make convergence` runs the width benches as CI runs them against the same decks at a fixed 0.5 ns step, with no breakpoint guard, at ff, 0 C, 1.0 V and at slow. CONVERGENCE_SENTENCE
+- `make convergence` runs the width benches as CI runs them against the same decks at a fixed 0.5 ns step, with no breakpoint guard, at ff, 0 C, 1.0 V and at slow. The last complete record (2026-12-22 02:33 UTC, on commit a8c5a95 with the guard not yet committed, before the offset storage, the drawn DAC and the 15 us PHASE high) agreed within 1.2 ns at every code. On the final design the trim bench's pulse runs agree with their fixed-step reference within 0.3 ns at both corners (396.1 against 395.9 ns and 1943.2 against 1943.5 ns at ff, 0 C; 584.3 against 584.6 ns and 2881.5 against 2881.7 ns at slow), but the 16-code dnl reference, now 363 us of fixed 0.5 ns steps, did not finish within its 60 minutes on a shared machine, so that comparison is open.
 - `make crossings` runs each block's shortest bench at seven crossings of the specification's ranges (ss at 70 C, ff at 0 C, ff at 70 C and 0.8 V, tt with passives high at 70 C and low at 0 C, sf and fs at 27 C). No row is missed at any of them (record of 2026-12-22 04:35 UTC, commit 9829dbc).
 - `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow corner. The width's scale has 6.7% sigma (I_X/I_H 6.5%, the DAC's gain 1.7%, the ramp mirror 1.0%), the N0 cell 8.0 ns sigma at code 0, and after trim code 0 comes out at 509 ns with 11.5 ns sigma and code 15 at 2458 ns with 69 ns sigma. 7 of the 30 dies end at TRIM 0, the end of the range, and 2 dies miss 6% at code 15 (record of 2026-12-22 04:26 UTC, commit 201e4cc).
 
