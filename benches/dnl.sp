@@ -62,8 +62,9 @@ Cready ready 0 5f
 xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=20n
 
 * Gear integration, since trapezoidal steps ring on the latch nodes. With the
-* guard, default tolerances and steps of up to 100 ns give every width within
-* 1 ns of a run at a fixed 0.5 ns step (make convergence).
+* guard, default tolerances and steps of up to 100 ns gave every width within
+* 1.2 ns of a run at a fixed 0.5 ns step, on the design before the offset
+* storage (make convergence).
 .option method=gear klu
 .save v(pmos_on) v(phase) v(ready) v(vdd)
 

@@ -96,7 +96,7 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
      - The width benches' solver tolerances moved single widths by up to 77 ns at ff, 0 C and 1.0 V (DNL 0.34 LSB against 0.006).
      - blocks every width row in effect
      - One breakpoint guard for the width benches and the loop, around each pulse start and end and while STOP is high.
-     - ``make convergence``: every width within 2 ns of a fixed 0.5 ns step at ff, 0 C, 1.0 V and at slow (convergence record).
+     - ``make convergence``: every width within 1.2 ns of a fixed 0.5 ns step at ff, 0 C, 1.0 V and at slow, on the design before the offset storage (convergence record). On the final design the trim bench's pulse runs agree within 0.3 ns, and the 16-code dnl comparison is open (``convergence_final``).
    * - R2
      - The comparator keeps its full offset, 6.9 mV sigma at slow, about 99 ns at code 0.
      - blocks the product on silicon
