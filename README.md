@@ -61,7 +61,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 | first_pulse_code15 | at most 1% | 1.03, 0.09, 0.42% | extracted DAC | missed at tt, pending |
 | vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0045, 0.0053, 0.0029 LSB | extracted | met |
 
-At tt the width runs from 493 ns at code 0 to 2459 ns at code 15 with TRIM 7 (dnl bench), and the trim bench picks TRIM 7 at tt, 3 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV at tt. At slow and 60 mV it walks down to code 0 and stays there, because the loop's widths at that corner come out about 116 ns longer than the trim bench's, and the approach cycle at code 1 ends at -2.16 mA. The supply figure is 1.76 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+At tt the width runs from 493 ns at code 0 to 2459 ns at code 15 with TRIM 7 (dnl bench), and the trim bench picks TRIM 7 at tt, 3 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV at tt. At slow and 60 mV it walks down to code 0 and stays there, because the loop's widths at that corner come out about 116 ns longer than the trim bench's, and the approach cycle at code 1 ends at -2.16 mA. The loop holds PHASE low for the real 25 us, where the comparator's store drifts longer than in the width benches' 4.5 us, and at slow its storage timer leaves only about 2 us to restore it, which is open with steps_positive. The supply figure is 1.76 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
 The run's spec check took 1805 s of wall time on 8 cores while a long run outside CI shared them, so CI as a whole is over its 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU:
 

@@ -65,7 +65,7 @@ A ceiling detector ends any pulse that the comparator misses. A capacitive tap t
 
 ![Code trajectory](img/code_trajectory.png)
 
-At tt and 60 mV the zero crossing lies between codes 0 and 1, and the search walks down from code 8 and dithers between them from cycle 8. At 150 mV it dithers between 8 and 9 from the first cycle. At slow and 60 mV the loop's widths come out about 116 ns longer than the trim bench's for the same trimmed die, so the search saturates at code 0 with -0.94 mA at turn-off, and its approach cycle at code 1 ends at -2.16 mA, over the 2.0 mA of zcs_current. That case is open.
+At tt and 60 mV the zero crossing lies between codes 0 and 1, and the search walks down from code 8 and dithers between them from cycle 8. At 150 mV it dithers between 8 and 9 from the first cycle. At slow and 60 mV the loop's widths come out about 116 ns longer than the trim bench's for the same trimmed die, so the search saturates at code 0 with -0.94 mA at turn-off, and its approach cycle at code 1 ends at -2.16 mA, over the 2.0 mA of zcs_current. The loop holds PHASE low for the real 25 us, and at slow the comparator's storage timer leaves only about 2 us to restore the store after it. That case is open.
 
 ## Reference start-up
 
