@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 3abb791, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF FAIL on zcs_current alone, which was not yet in `signoff/pending` at that commit and is listed there now. Later commits change comments, documents, the pending list and the scripts of the records outside CI, and move the stability bench's printing into a shared function, after which that bench was run again at tt with the same figure. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit dcad4c5, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN, every figure equal to an earlier run on 3abb791. Later commits change comments, documents, the pending list and the scripts of the records outside CI, and move the stability bench's printing into a shared function, after which that bench was run again at tt with the same figure. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 At tt the width runs from 493 ns at code 0 to 2459 ns at code 15 with TRIM 7 (dnl bench), and the trim bench picks TRIM 7 at tt, 3 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV at tt. At slow and 60 mV it walks down to code 0 and stays there, because the loop's widths at that corner come out about 116 ns longer than the trim bench's, and the approach cycle at code 1 ends at -2.16 mA. The loop holds PHASE low for the real 25 us, where the comparator's store drifts longer than in the width benches' 4.5 us, and at slow its storage timer leaves only about 2 us to restore it, which is open with steps_positive. The supply figure is 1.76 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-The run's spec check took 1805 s of wall time on 8 cores while a long run outside CI shared them, so CI as a whole is over its 30-minute aim. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU:
+CI took 1496 s of wall time on 8 cores against the 30-minute aim (the run on 3abb791 took longer, with a long run outside CI sharing the cores). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU:
 
 | Bench | CPU | Aim |
 |---|---|---|
