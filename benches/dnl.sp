@@ -12,10 +12,13 @@ Rvout vout_source vout 1
 Vvsw vsw_source 0 0
 Rvsw vsw_source vsw 100
 
-* PHASE high for the 15 us NMOS phase between pulses and low for 4.5 us, first fall at
+* PHASE high for the 15 us NMOS phase before each pulse and low for 4.5 us, first fall at
 * 65 us once READY is up. The comparator stores its offset in the last microseconds of every
-* PHASE high. The low window holds the longest widths of the mismatch runs at the slow corner.
-Vphase phase_source 0 pwl(0u 0 10u {vdd} 65u {vdd} 65.005u 0 69.5u 0 69.505u {vdd} 84.5u {vdd}
+* PHASE high. PHASE stays low until 50 us, so that the first PHASE high is no longer than the
+* clock's: a long first one stored the offset once for the whole run and hid a timer that did
+* not trip within 15 us. The low window holds the longest widths of the mismatch runs at the
+* slow corner.
+Vphase phase_source 0 pwl(0u 0 50u 0 50.005u {vdd} 65u {vdd} 65.005u 0 69.5u 0 69.505u {vdd} 84.5u {vdd}
 + 84.505u 0 89u 0 89.005u {vdd} 104u {vdd} 104.005u 0 108.5u 0 108.505u {vdd} 123.5u {vdd}
 + 123.505u 0 128u 0 128.005u {vdd} 143u {vdd} 143.005u 0 147.5u 0 147.505u {vdd} 162.5u {vdd}
 + 162.505u 0 167u 0 167.005u {vdd} 182u {vdd} 182.005u 0 186.5u 0 186.505u {vdd} 201.5u {vdd}

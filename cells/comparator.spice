@@ -11,19 +11,29 @@ XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Storage timer. A 1/20 copy of the bias (about 5 nA) charges tcap from each AZ rise, and the
-* burst starts when tcap passes the inverter's mid-rail trip, 8.0 to 10.2 us later over the
-* corners on an ideal 100 nA bias. The reference gives 78.6 nA at slow, which moves the trip
-* near 13 us and leaves too little of the 15 us for storage in some mismatch samples. The trip
-* follows VDD/2 and so tracks the corners better than a device threshold would. The copy is
-* long for matching (40 um2).
+* Storage timer. A copy of the bias charges tcap from each AZ rise, and the burst starts when
+* tcap passes the built-in offset of an unbalanced PMOS pair, about 0.1 V. The bias comes from
+* a resistor, so the trip time follows C_T times R_H and no longer the supply or an inverter's
+* threshold: 9.5 us at tt, 13.3 us at slow. The copy is long for matching (40 um2), about 5 nA.
 XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * L = 1 um keeps the off leakage far below the charging current at the fast corner
 XMTR tcap azb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* long devices, because tcap crosses the trip slowly
-XMTDN tdb tcap VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTDP tdb tcap VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pair on 5 nA. XMTA is eight units of XMTB, so the currents balance with tcap above XMTB's
+* gate on VSS. XMTA's gate is part of the timer's capacitance.
+XMTQ tq IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTA ta tcap tq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMTB tm VSS tq VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTM tm tm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTK ta tm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ta swings only up to the pair's source, so a common-source stage on a 5 nA load makes the
+* logic level
+XMTL tdet IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTC tdet ta VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTDN tdb tdet VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTDP tdb tdet VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTBN td tdb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTBP td tdb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -31,7 +31,10 @@ def _pwl(points):
 
 def _phase_points(count):
     edge = EDGE_NS / 1000
-    points = [(0, "0"), (RAMP_US, "{vdd}")]
+    # PHASE rises 15 us before the first fall, as the clock gives it, so that the first
+    # pulse's offset storage is no longer than the others'
+    first_rise = FIRST_PULSE_US - (PERIOD_US - LOW_US)
+    points = [(0, "0"), (first_rise, "0"), (first_rise + edge, "{vdd}")]
     for index in range(count):
         fall = FIRST_PULSE_US + index * PERIOD_US
         points += [(fall, "{vdd}"), (fall + edge, "0"), (fall + LOW_US, "0"), (fall + LOW_US + edge, "{vdd}")]
