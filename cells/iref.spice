@@ -57,9 +57,46 @@ XRh10 rh9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
 XMph1 gate_nh gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMph2 gate_ph gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* output sinks, one core unit each
-XMox IX_DAC gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoh IH_RAMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+* Output sinks for the scale. Each is a replica of its core's K-unit side with its own copy of
+* the core resistor, so the copy's error is the units' offset over U_T plus I*R rather than over
+* U_T alone. Copying that side, not the diode, also keeps the PMOS mirror's ratio error out of the
+* output, where a copy of the diode carried it in full on top of its 1/ln(K) share in the core.
+XMoxa IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxb IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxc IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxd IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxe IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxf IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxg IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMoxh IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XRox1 tail_ox rox1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox2 rox1 rox2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox3 rox2 rox3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox4 rox3 rox4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox5 rox4 rox5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox6 rox5 rox6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox7 rox6 rox7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XRox8 rox7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
+XMoha IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohb IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohc IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohd IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohe IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohf IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohg IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMohh IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh4 roh3 roh4 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh5 roh4 roh5 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh6 roh5 roh6 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh7 roh6 roh7 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh8 roh7 roh8 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh9 roh8 roh9 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh10 roh9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+
+* comparator bias, one core unit
 XMob IB_CMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
 * a quarter unit for the ramp ceiling's own bias, so that its switching cannot kick the ramp's
 XMoc IB_CEIL gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.2 l=10 ad=0.928 as=0.928 pd=6.98 ps=6.98
@@ -132,6 +169,8 @@ Cw_gate_ph gate_ph VSS 3f
 Cw_gate_nh gate_nh VSS 5f
 Cw_tail_x tail_x VSS 2f
 Cw_tail_h tail_h VSS 2f
+Cw_tail_ox tail_ox VSS 2f
+Cw_tail_oh tail_oh VSS 2f
 Cw_start start VSS 2f
 Cw_settling settling VSS 1f
 Cw_mirror_x mirror_x VSS 1f

@@ -30,11 +30,11 @@ GROUPS = {
     "xhp NMOS pair": r"XMnx[12]",
     "xhp PMOS mirror": r"XMpx[12]",
     "R_X": r"XRx\d+",
-    "xhp sink XMox": r"XMox",
+    "xhp output copy": r"XMox[a-h]|XRox\d+",
     "hp NMOS pair": r"XMnh[12]",
     "hp PMOS mirror": r"XMph[12]",
     "R_H": r"XRh\d+",
-    "hp sink XMoh": r"XMoh",
+    "hp output copy": r"XMoh[a-h]|XRoh\d+",
 }
 
 
