@@ -1,7 +1,7 @@
-# Offset storage cut short in a mismatch sample
+# Storage timer that did not trip at the slow corner
 
-In the first whole run with offset storage, sample 23 of the 30 mismatch samples of the dnl testbench at the slow corner gave steps from -67 to 218 ns (DNL 1.65 LSB), where the other samples gave 0.2 to 0.58 LSB. A rerun of that sample's deck with the comparator's inner nodes saved showed its storage timer tripping 14.9 us into each 15 us PHASE high, so the store was connected for about 0.1 us and each pulse carried part of the previous cycle's state.
+The first storage timer charged a MIM capacitor from a 1/20 copy of the comparator's bias and started the burst at an inverter's mid-rail trip. On the offset testbench, with an ideal 100 nA bias, it tripped 9.4 to 11.5 us into PHASE high. With IB_CMP from the reference (78.6 nA at slow), the larger capacitance and the inverter's higher trip at ss and 0 C, it never tripped within the 15 us PHASE high: the capacitor reached 0.39 V at the PHASE fall.
 
-The timer is a 1/20 copy of the comparator's bias charging a MIM capacitor to an inverter's trip. It was sized on the offset bench, whose 30 samples put the trip at 9.4 to 11.5 us, but that bench feeds the comparator from an ideal 100 nA. In the timer, IB_CMP from the reference is 78.6 nA at slow (startup bench), which alone moves the nominal trip from 10.2 to about 13 us and leaves 2 us for storage, and the mismatch of the reference and the copies takes a die to 14.9 us. A timer scaled for the real bias at slow would trip near 6.8 us at tt and lengthen the storage burst there by 2 us, about 0.24 uA, and the supply figure, 1.81 uA at tt and 0.8 V, leaves no room for it. The mend needs a timer whose spread over the corners is smaller than the bias's, or a cheaper burst, and stays open.
+The width testbenches hid this. PHASE stayed high from the supply ramp to the first fall, about 55 us, so the offset was stored once and held for the whole run. Sample 23 of the dnl mismatch run tripped at 14.9 us in every later PHASE high, so its store was overwritten by 0.1 us storages, and a step went negative (-67 ns). In the closed loop, where PHASE is high for only 15 us from the start, nothing was stored at slow, every width came out 116 ns long (630 against 514 ns at code 0), and zcs_current reached 2.16 mA. A pulse run with the loop's power stage, solver settings and 25 us PHASE low gave the bench's 514 ns, so only the first PHASE high differed.
 
-The closed loop shows the same shortfall without mismatch. At slow and 60 mV its widths came out about 116 ns longer than the trim bench's for the same trimmed die (630 ns against 514 ns at code 0), while tt agreed, and zcs_current reached 2.16 mA. A rerun at the default reltol gave the same widths. The loop holds PHASE low for the real 25 us, against 4.5 us in the width benches, so the store has longer to drift before the roughly 2 us of storage that slow leaves, and the width benches are optimistic there.
+The width testbenches now hold PHASE low until 15 us before their first fall. The timer now trips when the capacitor passes the built-in offset of an unbalanced PMOS pair (about 0.1 V, eight units against one), so its time follows C_T times R_H and no longer the supply or a device threshold: 9.5 us at tt, 13.3 us at slow and 0.8 V, 12.5 us at slow and 1.0 V, and 6.9 us at fast (pulse runs on the trim bench's deck). The slow corner's widths are back to 512 ns at code 0. The ratio of 1.4 between slow and tt is the spread of C times R and U_T, and with the timer's own mismatch some dies at slow still trip too late (4 of 30 in the dnl run), so steps_positive stays open.
