@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit dcad4c5, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN, every figure equal to an earlier run on 3abb791. Later commits change comments, documents, the pending list and the scripts of the records outside CI, and move the stability bench's printing into a shared function, after which that bench was run again at tt with the same figure. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit dcad4c5, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN, every figure equal to an earlier run on 3abb791. Later commits change comments, documents, the pending list and the scripts of the records outside CI, and move the stability bench's printing into a shared function, after which that bench was run again at tt with the same figure. These figures predate three later changes, which that run did not cover: the width testbenches now clock PHASE from the start, the comparator's storage timer trips on an unbalanced pair's offset (the first one never tripped within PHASE high at slow, see the failure notes), and the reference feeds the DAC and the ramp from degenerated replicas of its cores. Single-bench runs on those changes gave supply_current 1.95 uA at tt, first_pulse_code15 0.87% at tt, and steps_positive missed in 4 of 30 samples at slow, and the rows marked open in `signoff/pending` say where the figures stand. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
