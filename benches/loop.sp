@@ -64,11 +64,14 @@ Rcode3 code3_drive code3 1k
 .include $ROOT/benches/solver_guard.inc
 xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=5n hold_tick=5n
 
-* KLU and a looser reltol save about a third of the CPU time. The pulse
-* edges move by about 5 ns against reltol 2e-3.
-.option klu reltol=3e-3
+* A looser reltol saves CPU time, and the pulse edges move by about 5 ns
+* against reltol 2e-3. KLU is left out: at slow and 60 mV it took one step
+* into a false solution in which a segment of R_L sat at -30 kV, the kit's
+* voltage coefficient made that segment's resistance negative, and VTH and VDD
+* were held up for the rest of the run.
+.option reltol=3e-3
 
-.save i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)
+.save i(Lmain) v(pgate) v(phase) v(supply) v(xtimer.vth) v(code0) v(code1) v(code2) v(code3)
 
 .control
 set num_threads=1
@@ -78,9 +81,9 @@ set num_threads=1
 tran 5n 842u 0 100n uic
 
 * one 5 ns grid keeps the record small enough for the measurement
-linearize i(Lmain) v(pgate) v(phase) v(vdd) v(code0) v(code1) v(code2) v(code3)
-let vdd_end = vecmax(v(vdd))
-let code = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / vdd_end
-wrdata loop.txt i(Lmain) v(pgate) v(phase) code
+linearize i(Lmain) v(pgate) v(phase) v(supply) v(xtimer.vth) v(code0) v(code1) v(code2) v(code3)
+let vdd_set = vecmax(v(supply))
+let code = (8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0)) / vdd_set
+wrdata loop.txt i(Lmain) v(pgate) v(phase) code v(supply) v(xtimer.vth)
 .endc
 .end

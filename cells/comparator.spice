@@ -14,7 +14,7 @@ XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 p
 * Storage timer. A copy of the bias charges tcap from each AZ rise, and the burst starts when
 * tcap passes the built-in offset of an unbalanced PMOS pair, about 0.1 V. The bias comes from
 * a resistor, so the trip time follows C_T times R_H and no longer the supply or an inverter's
-* threshold: 9.5 us at tt, 13.3 us at slow. The copy is long for matching (40 um2), about 5 nA.
+* threshold: 9.5 us at tt, 13.5 us at slow. The copy is long for matching (40 um2), about 5 nA.
 XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * L = 1 um keeps the off leakage far below the charging current at the fast corner

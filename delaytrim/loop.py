@@ -6,11 +6,12 @@ import numpy as np
 
 from delaytrim import waves
 
-NAMES = ("current", "pgate", "phase", "code")
+NAMES = ("current", "pgate", "phase", "code", "supply", "vth")
 RESET_CODE = 8
 MIN_CYCLES = 20
 MIN_TAIL = 4
 CODE_TOLERANCE = 0.1
+RAIL_MARGIN = 0.1
 
 
 def pulses(table):
@@ -108,7 +109,21 @@ def settle_index(codes):
     return start
 
 
+def check_rails(table):
+    """VTH stays between the rails. A node far outside them is a false
+    solution of the solver, not a state of the circuit."""
+    time, vth = table["time"], table["vth"]
+    top = table["supply"].max() + RAIL_MARGIN
+    outside = (vth > top) | (vth < -RAIL_MARGIN)
+    if np.any(outside):
+        index = int(np.argmax(outside))
+        raise waves.MeasureError(
+            f"VTH reads {vth[index]:.3f} V at {time[index] * 1e6:.2f} us, outside the rails: "
+            "the solver left the circuit")
+
+
 def analyse(table):
+    check_rails(table)
     edges = cycles(table, pulses(table))
     if len(edges) < MIN_CYCLES:
         raise waves.MeasureError(f"{len(edges)} cycles in the record, {MIN_CYCLES} needed")

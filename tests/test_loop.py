@@ -30,6 +30,8 @@ def record(codes, currents, step=10e-9, vout=1.0, vdd=0.9, skip=()):
         "pgate": pgate,
         "phase": phase,
         "code": np.asarray(codes, dtype=float)[cycle],
+        "supply": np.full(time.size, vdd),
+        "vth": np.full(time.size, 0.1),
     }
 
 
@@ -112,6 +114,13 @@ def test_half_level_code_bit_fails():
     table = record(SETTLED_60MV, [1e-3] * 20)
     table["code"] = np.where(table["time"] > 5.5 * PERIOD, table["code"] + 0.5, table["code"])
     with pytest.raises(waves.MeasureError, match="CODE reads"):
+        loop.analyse(table)
+
+
+def test_threshold_outside_the_rails_fails():
+    table = record(SETTLED_60MV, [1e-3] * 20)
+    table["vth"] = np.where(table["time"] > 7.3 * PERIOD, 1.82, table["vth"])
+    with pytest.raises(waves.MeasureError, match="outside the rails"):
         loop.analyse(table)
 
 
