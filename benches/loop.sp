@@ -49,7 +49,7 @@ atobits [phase early ready init_source] [d_phase d_early d_ready d_init] tobits
 .model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 areset [d_ready d_init] d_rst_n resetgate
 .model resetgate d_or rise_delay=100p fall_delay=100p
-asearch [d_phase d_rst_n d_early] [d_code3 d_code2 d_code1 d_code0] search
+asearch [d_phase d_rst_n d_ready d_early] [d_code3 d_code2 d_code1 d_code0] search
 * ngspice lowercases the netlist, quoted paths too, so the compiled search is
 * copied into the run folder and named there without a folder.
 .model search d_cosim simulation="ivlng" sim_args=["zcs_search.vvp"] delay=1n
