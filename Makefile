@@ -1,4 +1,5 @@
 IVERILOG ?= iverilog
+VVP ?= vvp
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT ?= klayout
@@ -6,9 +7,10 @@ SIGNOFF ?= signoff
 BUILD := build
 
 RTL_SOURCES := rtl/zcs_search.sv
+MODEL_SOURCES := model/zcs_timer_model.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout layout_image timer test unit signoff sizing plots convergence crossings mismatch clean
+.PHONY: setup rtl rtl_bench layout layout_image timer test unit signoff sizing plots convergence crossings mismatch clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -18,6 +20,15 @@ rtl: $(BUILD)/rtl/zcs_search.vvp
 $(BUILD)/rtl/zcs_search.vvp: $(RTL_SOURCES)
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -Wall -s zcs_search -o $@ $^
+
+# The search's own testbenches, compiled on every run so that a changed source is never
+# judged from an old build. The signoff bench rtl runs this target.
+rtl_bench:
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -s search_bench -o $(BUILD)/rtl/search_bench.vvp rtl/tb/search_bench.sv $(MODEL_SOURCES) $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s search_reset -o $(BUILD)/rtl/search_reset.vvp rtl/tb/search_reset.sv $(RTL_SOURCES)
+	$(VVP) -n $(BUILD)/rtl/search_bench.vvp
+	$(VVP) -n $(BUILD)/rtl/search_reset.vvp
 
 layout: $(BUILD)/gds/dac.gds
 
