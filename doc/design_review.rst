@@ -15,7 +15,7 @@ Before design work began, the plan was read against the specification in indepen
    * - 1
      - Typical corner, code 0. A first stage at 100 nA integrates ``gm*slope*t`` after the crossing for 220 to 280 ns, so code 0 comes out about a third long after trim, and ``t_d`` moves with the ramp slope and so with TRIM.
      - blocks code0_after_trim
-     - The comparator's first stage is burst-biased near 1.5 uA while RUN is high. ``N0`` is 2.91 units, sized from the achieved ``t_d`` (about 113 ns at 70 mV/us). The model that will carry ``t_d`` against slope is not built yet.
+     - The comparator's first stage is burst-biased near 1.5 uA while RUN is high. ``N0`` is 2.91 units, sized from the achieved ``t_d`` (about 113 ns at 70 mV/us). The real-number model carries ``t_d`` against slope, on nominal figures until its fit from block runs is built.
      - ``comparator`` bench (``td_ns_35``, ``td_ns_70``, ``td_ns_140``) at every corner. model_agreement is pending.
    * - 2
      - Code 0 at the slow and fast corners and code 15 with passives high at 70 C. The first budget left drift and supply terms out of the code-0 sum, and a linear trim met the hot drift with 5.7% steps.
@@ -61,7 +61,7 @@ Before design work began, the plan was read against the specification in indepen
 Review after the first circuit
 ------------------------------
 
-The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, the reference's loop stability, the drawn DAC) was read by one reviewer with no part in it, by hand calculation, which found cases 10 to 14. The first circuit's results added the repairs R1 to R6. Case 14 concerns the search logic and is open with it.
+The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, the reference's loop stability, the drawn DAC) was read by one reviewer with no part in it, by hand calculation, which found cases 10 to 14. The first circuit's results added the repairs R1 to R6. Case 14 concerns the search logic.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,11 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
      - costs margin on ceiling_end
      - The ceiling compares a capacitive tap of 0.58 of the ramp with a level of I_H times 3.5 MOhm of res_xhigh_po. Both follow the ramp's scale, and the level follows the trim (case C1).
      - ``ceiling`` bench (ceiling_end) at every corner, and ``make crossings`` at seven crossings.
+   * - 14
+     - Power-up at slow and 60 mV with RST_N released before READY. The search stepped at every PHASE rise, but a PHASE fall without READY makes no pulse, so EARLY is stale. Four such cycles read as EARLY cost eight cycles, 17 against the 16 of search_settle, and the loop bench, whose RST_N follows READY, hides it.
+     - blocks search_settle after power-up
+     - zcs_search samples READY at each PHASE fall, as pulse_control does, and steps only after a fall that found it high. The skipped first edge waits for the first PHASE rise that finds READY high.
+     - ``rtl`` bench (rtl_bench): scripted cases with READY low for five cycles and EARLY high, and closed-loop cases with RST_N released early and a stale EARLY. The planted fault ``early_sense_inverted``. One loop run at slow and 60 mV with RST_N released at 100 ns (failure note on the stale EARLY).
    * - R1
      - The width benches' solver tolerances moved single widths by up to 77 ns at ff, 0 C and 1.0 V (DNL 0.34 LSB against 0.006).
      - blocks every width row in effect

@@ -1,6 +1,6 @@
 # ZCS timer datasheet
 
-The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay of 11 to 46 ns, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. The search logic moves CODE one step up on EARLY and one step down otherwise at each PHASE rise.
+The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay of 11 to 46 ns, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. At the next PHASE rise the search logic moves CODE one step up on EARLY and one step down otherwise. A PHASE fall that finds READY low starts no pulse, so the rise after it leaves CODE where it is.
 
 Each figure names its view and its run. "Extracted" means the drawn DAC's capacitance-only extraction with every other block on its schematic, and "schematic" means every block on its schematic with estimated wire loads. Unless a bench is named, figures come from the whole run that the README's results cite.
 
