@@ -15,6 +15,19 @@ class TrimError(ValueError):
     """Widths from the tester that no trim can be picked from."""
 
 
+class Rejected(Exception):
+    """A die that no TRIM brings within both limits. It carries the least bad
+    TRIM and its predicted widths, for the test log."""
+
+    def __init__(self, trim, predicted):
+        self.trim = trim
+        self.predicted = predicted
+        misses = ", ".join(f"code {code} {100 * error:+.1f}%" for code, error in errors(predicted).items()
+                           if abs(error) > LIMIT_FRACTION[code])
+        super().__init__(f"die rejected: no TRIM brings both codes within their limits "
+                         f"(best TRIM {trim}: {misses})")
+
+
 def ratio(trim):
     """Delay factor of the ramp mirror: 40 + TRIM units on its input, 60 - TRIM on its output."""
     if trim not in TRIM_CODES:
@@ -49,9 +62,14 @@ def errors(widths):
     return {code: (widths[code] - TARGET_NS[code]) / TARGET_NS[code] for code in TARGET_NS}
 
 
+def within_limits(widths):
+    return all(abs(error) <= LIMIT_FRACTION[code] for code, error in errors(widths).items())
+
+
 def pick(width0_ns, width15_ns, measured_trim, n0):
     """TRIM whose predicted widths sit closest to their targets less AIM_SHORT, each error
-    counted against its own limit. Returns (trim, predicted widths)."""
+    counted against its own limit. Returns (trim, predicted widths), and raises Rejected
+    when even that TRIM leaves a predicted width outside its limit."""
     width0_ns = _width(width0_ns, "code 0 width")
     width15_ns = _width(width15_ns, "code 15 width")
     ratio(measured_trim)
@@ -66,4 +84,7 @@ def pick(width0_ns, width15_ns, measured_trim, n0):
         return max(abs(error) / LIMIT_FRACTION[code] for code, error in errors(aimed).items())
 
     best = min(TRIM_CODES, key=lambda trim: (cost(trim), trim))
-    return best, predict(width0_ns, width15_ns, measured_trim, best, n0)
+    predicted = predict(width0_ns, width15_ns, measured_trim, best, n0)
+    if not within_limits(predicted):
+        raise Rejected(best, predicted)
+    return best, predicted

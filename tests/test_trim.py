@@ -47,6 +47,30 @@ def test_picks_short_rather_than_long():
     assert predicted[15] == pytest.approx(w15, rel=1e-9)
 
 
+def test_ramp_40_percent_fast_is_rejected():
+    # widths at 0.6 of nominal: TRIM 15 slows the ramp by only 1.38 from 7, so code 15
+    # stays about 16% short
+    with pytest.raises(trim.Rejected) as rejected:
+        trim.pick(*widths(0.6, 153.3, 7), 7, N0)
+    assert rejected.value.trim == 15
+    assert trim.errors(rejected.value.predicted)[15] == pytest.approx(-0.16, abs=0.01)
+    assert "die rejected" in str(rejected.value)
+
+
+def test_ramp_50_percent_slow_is_rejected():
+    # TRIM 0 speeds the ramp by 1.33 from 7, which leaves code 15 about 12% long
+    with pytest.raises(trim.Rejected) as rejected:
+        trim.pick(*widths(1.5, 153.3, 7), 7, N0)
+    assert rejected.value.trim == 0
+    assert trim.errors(rejected.value.predicted)[15] > trim.LIMIT_FRACTION[15]
+
+
+def test_edges_of_the_trim_range_are_accepted():
+    # widths at 0.7 and 1.4 of nominal still come within both limits, at the ends of the range
+    assert trim.pick(*widths(0.7, 153.3, 7), 7, N0)[0] == 15
+    assert trim.pick(*widths(1.4, 153.3, 7), 7, N0)[0] == 0
+
+
 def test_errors_are_signed_fractions():
     assert trim.errors({0: 550.0, 15: 2350.0}) == pytest.approx({0: 0.1, 15: -0.06})
     assert trim.errors({0: 450.0, 15: 2650.0}) == pytest.approx({0: -0.1, 15: 0.06})

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""The real-number model against the transistor widths: its parameters fitted from this run's block runs."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from delaytrim import model_fit, pulse_run, waves  # noqa: E402
+
+TRIM = 7
+COMPARATOR_SLOPES = {"35": 35e3, "70": 70e3, "140": 140e3}
+
+
+def with_models(deck, header, netlist):
+    """A deck of benches/ with this corner's models and cells after its title line."""
+    title, body = deck.read_text().split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def spice(folder, name, text):
+    """Runs one deck in its own folder and returns its output."""
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    (run / "run.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise waves.MeasureError(f"ngspice failed in {run}, see run.log")
+    return run, done.stdout
+
+
+def printed(output, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", output, re.M)
+    if len(found) != 1:
+        raise waves.MeasureError(f"{name} is printed {len(found)} times")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise waves.MeasureError(f"{name} is not a number: {found[0]}") from None
+
+
+def model_widths(folder, values):
+    run = folder / "model"
+    run.mkdir(exist_ok=True)
+    (run / "fit.svh").write_text(model_fit.override_text(values))
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-I", str(run), "-s", "model_widths", "-P", f"model_widths.TRIM={TRIM}",
+         "-o", str(run / "model.vvp"), str(ROOT / "model/tb/model_widths.sv"), str(ROOT / "model/zcs_timer_model.sv")],
+        capture_output=True, text=True)
+    if build.returncode != 0 or build.stderr.strip():
+        raise waves.MeasureError(f"iverilog: {(build.stdout + build.stderr).strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", str(run / "model.vvp")], capture_output=True, text=True)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise waves.MeasureError(f"vvp failed in {run}, see run.log")
+    return [printed(done.stdout, f"model_width_ns_{code:02d}") for code in model_fit.CODES]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # threshold and ramp blocks
+    blocks = re.sub(r"\$ROOT\b", str(ROOT), with_models(ROOT / "benches/model_blocks.sp", header, netlist))
+    run, _ = spice(folder, "blocks", blocks)
+    table = waves.read_table(run / "blocks.dat", ["vth", "ramp", "ready"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    start = model_fit.WINDOW_START_US * 1e-6
+    if waves.value_at(table["time"], table["ready"], start)[0] < supply / 2:
+        raise waves.MeasureError("READY is still low at the first window")
+    vth = model_fit.thresholds(table)
+    slopes = model_fit.slopes(table)
+
+    # comparator delay against slope
+    _, output = spice(folder, "comparator", with_models(ROOT / "benches/comparator.sp", header, netlist))
+    delays = {slope: printed(output, f"td_ns_{name}") * 1e-9 for name, slope in COMPARATOR_SLOPES.items()}
+
+    values = model_fit.parameters(vth, slopes, delays)
+    n0, units, dac_residual = model_fit.fit_dac(vth)
+    scale, output_unit, input_unit, ramp_residual = model_fit.fit_ramp(slopes)
+    print(f"n0_units = {n0 / units[0]:.4f}")
+    for bit, current in enumerate(units):
+        print(f"unit_na_bit{bit} = {current * 1e9:.4f}")
+    print(f"dac_residual_mv = {dac_residual * 1e3:.4f}")
+    print(f"slope_trim7_mv_us = {slopes[TRIM] * 1e-3:.3f}")
+    print(f"trim_output_unit = {output_unit:.4f}")
+    print(f"trim_input_unit = {input_unit:.4f}")
+    print(f"ramp_residual_pct = {ramp_residual * 100:.4f}")
+    print(f"td_ns_at_70 = {values['TD_REFERENCE'] * 1e9:.3f}")
+    print(f"td_ns_per_octave = {values['TD_PER_OCTAVE'] * 1e9:.3f}")
+
+    # the model and the whole timer at every code
+    model = model_widths(folder, values)
+    transistor = pulse_run.widths_ns(folder, list(model_fit.CODES), TRIM, header, netlist, ROOT, name="widths")
+    errors = []
+    for code in model_fit.CODES:
+        errors.append(model[code] - transistor[code])
+        print(f"width_ns_{code:02d} = {transistor[code]:.3f}")
+        print(f"model_width_ns_{code:02d} = {model[code]:.3f}")
+    print(f"max_error_ns = {max(abs(error) for error in errors):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except waves.MeasureError as error:
+        sys.exit(f"model: {error}")
