@@ -1,0 +1,40 @@
+# zcs_search timing in the converter's PHASE frame (ns, pF)
+
+# PHASE clock
+# We constrain the real 25 kHz clock, since every path is a few ns long
+# against microseconds of budget. Setup slack is large by design, and hold
+# slack, which no period helps, is the figure to watch. The waveform is left
+# at its default because the flow's global route step redefines the clock
+# without it, and no register uses the PHASE fall.
+create_clock -name phase -period 40000 [get_ports PHASE]
+set_clock_uncertainty -setup 0.2 [get_clocks phase]
+set_clock_uncertainty -hold 0.05 [get_clocks phase]
+
+# On-chip variation
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05
+
+# Drivers and loads
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
+set_load 0.05 [all_outputs]
+
+# Inputs
+# EARLY is latched after the pulse that follows the PHASE fall, and the
+# ceiling ends every pulse within about 5 us, so it settles 15 to 20.1 us
+# after the PHASE rise.
+set_input_delay -clock phase -max 20100 [all_inputs -no_clocks]
+set_input_delay -clock phase -min 15000 [all_inputs -no_clocks]
+
+# RST_N is released with no relation to PHASE. No register changes state at
+# the first PHASE rise after reset except armed, so a late release only
+# delays the search by one cycle, and its timing is not checked.
+set_false_path -from [get_ports RST_N]
+
+# Outputs
+# CODE must reach the DAC by the PHASE fall, 15 us after the rise, where the
+# pulse starts. We leave the DAC 10 us of that to settle, so CODE is due
+# 5 us after the rise (35 us ahead of the next one).
+set_output_delay -clock phase -max 35000 [all_outputs]
+set_output_delay -clock phase -min 0 [all_outputs]
