@@ -8,7 +8,7 @@ BUILD := build
 RTL_SOURCES := rtl/zcs_search.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl layout layout_image timer test unit signoff sizing plots convergence crossings mismatch clean
+.PHONY: setup rtl layout layout_image timer test unit signoff sizing plots convergence crossings mismatch flow search_cells clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -46,6 +46,16 @@ signoff: rtl layout
 	@cat signoff/pending
 
 test: rtl unit signoff
+
+# the stock OpenROAD flow on zcs_search, run in build/flow
+flow:
+	$(PYTHON) flow/flow.py
+
+# the routed search cells at the macro's rail, slow and typical
+search_cells: flow
+	$(PYTHON) flow/to_spice.py
+	$(SIGNOFF) sim signoff/delaytrim.toml search_cells --corner slow
+	$(SIGNOFF) sim signoff/delaytrim.toml search_cells --corner tt --at vdd=0.8
 
 # regenerates the committed tables in sizing/tables
 sizing:
