@@ -19,6 +19,12 @@ export FAST_LIB_FILES = $(CELL_LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
+# Delay cells
+# At the macro's 0.8 V rail a clkdlybuf4s50_1, which the flow once took for
+# the port buffers, delays CODE by about 3 us at ss and 0 C, so the kit's
+# delay cells are kept out.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__dlymetal6s*
+
 # Floorplan
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
