@@ -29,7 +29,7 @@ Ccode3 code3 0 20f
 xsearch vdd 0 phase rst_n early code0 code1 code2 code3 zcs_search
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(code0) v(code1) v(code2) v(code3) i(Vsupply)
+.save v(vdd) v(phase) v(code0) v(code1) v(code2) v(code3) i(Vsupply)
 .control
 set num_threads=1
 tran 5n 285u 0 100n uic
@@ -73,6 +73,17 @@ while index < 8
   let index = index + 1
 end
 echo "code_errors = $&errors"
+
+* PHASE rise to CODE at the third rise, where 9 becomes 10
+let half = rail / 2
+meas tran delay_bit0 trig v(phase) val=$&half td=89u rise=1 targ v(code0) val=$&half td=89u fall=1
+meas tran delay_bit1 trig v(phase) val=$&half td=89u rise=1 targ v(code1) val=$&half td=89u rise=1
+let delay = delay_bit0
+if delay_bit1 > delay
+  let delay = delay_bit1
+end
+let delay_ns = delay * 1e9
+echo "code_delay_ns = $&delay_ns"
 
 * six whole PHASE cycles after the first rise
 meas tran supply_avg avg i(Vsupply) from=30u to=270u
