@@ -89,5 +89,10 @@ echo "code_delay_ns = $&delay_ns"
 meas tran supply_avg avg i(Vsupply) from=30u to=270u
 let idd = -supply_avg * 1e6
 echo "idd_avg_ua = $&idd"
+
+* leakage alone, while PHASE is low and EARLY holds
+meas tran supply_idle avg i(Vsupply) from=30u to=49u
+let idd_idle = -supply_idle * 1e6
+echo "idd_idle_ua = $&idd_idle"
 .endc
 .end
