@@ -87,6 +87,17 @@ def drc_count(path):
     return listed
 
 
+def setup_warnings(path):
+    """What check_setup reported at the floorplan: ports without delays, unclocked or unconstrained pins."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path.name} is missing")
+    found = re.search(r"check_setup\n-+\n(.*?)^number instances", path.read_text(), re.S | re.M)
+    if not found:
+        raise FlowError(f"{path.name} holds no check_setup")
+    return re.findall(r"(?m)^Warning: There .*$", found[1])
+
+
 def figures(work, corners=("slow", "fast")):
     """route_violations, setup_slack_ns and hold_slack_ns of a finished run.
 
@@ -97,6 +108,9 @@ def figures(work, corners=("slow", "fast")):
     missing = set(corners) - set(corners_seen(work))
     if missing:
         raise FlowError("6_finish.rpt has no corner " + ", ".join(sorted(missing)))
+    warnings = setup_warnings(place["logs"] / "2_1_floorplan.log")
+    if warnings:
+        raise FlowError("the constraints leave gaps: " + " ".join(warnings))
     violations = metric(place["logs"] / "5_2_route.json", "detailedroute__route__drc_errors")
     listed = drc_count(place["reports"] / "5_route_drc.rpt")
     if listed != violations:

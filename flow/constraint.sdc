@@ -24,13 +24,23 @@ set_load 0.05 [all_outputs]
 # EARLY is latched after the pulse that follows the PHASE fall, and the
 # ceiling ends every pulse within about 5 us, so it settles 15 to 20.1 us
 # after the PHASE rise.
-set_input_delay -clock phase -max 20100 [all_inputs -no_clocks]
-set_input_delay -clock phase -min 15000 [all_inputs -no_clocks]
+set_input_delay -clock phase -max 20100 [get_ports EARLY]
+set_input_delay -clock phase -min 15000 [get_ports EARLY]
 
-# RST_N is released with no relation to PHASE. No register changes state at
-# the first PHASE rise after reset except armed, so a late release only
-# delays the search by one cycle, and its timing is not checked.
-set_false_path -from [get_ports RST_N]
+# Asynchronous inputs
+# RST_N and READY change with no relation to PHASE, so in place of a clocked
+# check each gets a bound of 10 ns, a few gates, to its registers. A release
+# of RST_N close to a PHASE rise delays the search by one cycle, since only
+# armed changes at the first rise after reset. READY, where the RTL has it,
+# rises once after power-up.
+foreach name {RST_N READY} {
+    set port [get_ports -quiet $name]
+    if {[llength $port]} {
+        set_input_delay -clock phase 0 $port
+        set_max_delay 10 -from $port -ignore_clock_latency
+        set_false_path -hold -from $port
+    }
+}
 
 # Outputs
 # CODE must reach the DAC by the PHASE fall, 15 us after the rise, where the

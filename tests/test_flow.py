@@ -23,6 +23,7 @@ def finished_run(work, drc_errors=2):
     route["detailedroute__route__drc_errors"] = drc_errors
     (place["logs"] / "5_2_route.json").write_text(json.dumps(route))
     shutil.copy(CASES / "6_report.json", place["logs"])
+    shutil.copy(CASES / "2_1_floorplan.log", place["logs"])
     shutil.copy(CASES / "5_route_drc.rpt", place["reports"])
     shutil.copy(CASES / "6_finish.rpt", place["reports"])
     return place
@@ -40,7 +41,7 @@ def test_clean_route_has_an_empty_report(tmp_path):
     assert flow.figures(tmp_path)["route_violations"] == 0
 
 
-@pytest.mark.parametrize("name", ["6_report.json", "5_2_route.json"])
+@pytest.mark.parametrize("name", ["6_report.json", "5_2_route.json", "2_1_floorplan.log"])
 def test_missing_metrics_fail(tmp_path, name):
     place = finished_run(tmp_path)
     (place["logs"] / name).unlink()
@@ -101,6 +102,22 @@ def test_one_corner_alone_fails(tmp_path):
     path = place["reports"] / "6_finish.rpt"
     path.write_text(path.read_text().replace("Corner: fast", "Corner: slow"))
     with pytest.raises(FlowError, match="no corner fast"):
+        flow.figures(tmp_path)
+
+
+def test_unconstrained_port_fails(tmp_path):
+    place = finished_run(tmp_path)
+    path = place["logs"] / "2_1_floorplan.log"
+    warning = "Warning: There is 1 input port missing set_input_delay.\n"
+    path.write_text(path.read_text().replace("number instances", warning + "number instances"))
+    with pytest.raises(FlowError, match="missing set_input_delay"):
+        flow.figures(tmp_path)
+
+
+def test_log_without_check_setup_fails(tmp_path):
+    place = finished_run(tmp_path)
+    (place["logs"] / "2_1_floorplan.log").write_text("read_sdc 1_synth.sdc\n")
+    with pytest.raises(FlowError, match="no check_setup"):
         flow.figures(tmp_path)
 
 
