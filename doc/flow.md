@@ -42,19 +42,21 @@ The flow's own timing repair after clock tree synthesis is kept. Reading the SDC
 
 ## Constraints
 
-`flow/constraint.sdc` constrains PHASE at its real 40 us period. Every path is a few ns long at the Liberty corners, so setup slack is large by design, and hold slack is the figure that tells us something. The clock keeps its default waveform, because the flow's global route step creates the clock again without one, and no register uses the PHASE fall.
+`flow/constraint.sdc` constrains PHASE at its real 40 us period. Every clocked path is a few ns long at the Liberty corners against microseconds of budget, so the setup figure comes from the bound on the asynchronous inputs, and hold slack is the other figure that tells us something. The clock keeps its default waveform, because the flow's global route step creates the clock again without one, and no register of this RTL uses the PHASE fall.
 
-EARLY gets input delays of 15 us (min) and 20.1 us (max) after the rise. CODE gets an output delay of 35 us, so it is due 5 us after the rise, which leaves the DAC 10 us to settle before the PHASE fall. RST_N is a false path. After a reset every CODE register holds its value at the next PHASE rise and only armed changes, so a release close to that edge only delays the search by one cycle. Inputs are driven by an inv_2 and each output carries 50 fF.
+EARLY gets input delays of 15 us (min) and 20.1 us (max) after the rise. CODE gets an output delay of 35 us, so it is due 5 us after the rise, which leaves the DAC 10 us to settle before the PHASE fall. RST_N changes with no relation to PHASE, so in place of a clocked check it gets a 10 ns bound to its registers (set_max_delay with -ignore_clock_latency, and no hold check). After a reset every CODE register holds its value at the next PHASE rise and only armed changes, so a release close to that edge only delays the search by one cycle. READY gets the same bound if the RTL has such a port. Inputs are driven by an inv_2 and each output carries 50 fF.
+
+The script also fails when the flow's check_setup, run at the floorplan, reports a port without a delay or an unconstrained or unclocked pin, so a new port of the RTL cannot pass unconstrained.
 
 ## Results
 
 | Figure | Value | Limit | Path |
 |---|---|---|---|
 | route_violations | 0 | at most 0 | |
-| setup_slack_ns | 4989.9 | at least 0 | CODE[3] register to its port, slow corner |
-| hold_slack_ns | 0.258 | at least 0 | CODE[3] register to itself, fast corner |
+| setup_slack_ns | 8.746 | at least 0 | RST_N to the CODE[3] register against the 10 ns bound, slow corner |
+| hold_slack_ns | 0.273 | at least 0 | CODE[3] register to itself, fast corner |
 
-These come from `signoff sim signoff/delaytrim.toml flow --corner tt --out /tmp/wt-flow-sim` on commit 3ced730, which took 79 s of wall time on one core. The routed block has 35 cells: five registers, 19 gates, six buf_1 port buffers, a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
+These come from `signoff sim signoff/delaytrim.toml flow --corner tt --out /tmp/wt-flow-sim` on commit 778fcc6, which took 102 s of wall time on one core. The worst clocked setup path, from the CODE[3] register to its port at the slow corner, has 4990 ns of slack. The routed block has 35 cells: five registers, 19 gates, six port buffers (five buf_1 and a buf_2 on RST_N), a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
 
 ## Cells at the macro's rail
 
@@ -66,9 +68,9 @@ The deck ramps the supply through 10 Ohm, releases RST_N at 5 us and clocks PHAS
 
 | Corner | code_errors | code_delay_ns | idd_avg_ua | idd_idle_ua |
 |---|---|---|---|---|
-| slow (ss, 0.8 V, 0 C) | 0 | 725 | 0.00411 | 0.00015 |
-| tt, 0.8 V, 27 C | 0 | 67 | 0.00430 | 0.00016 |
+| slow (ss, 0.8 V, 0 C) | 0 | 725 | 0.00412 | 0.00015 |
+| tt, 0.8 V, 27 C | 0 | 67 | 0.00431 | 0.00016 |
 
-These come from `make search_cells` on commit 532d29d. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current is switching at the PHASE edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure that replaces the 0.05 uA estimate of the search logic in the supply budget.
+These come from `make search_cells` on commit 778fcc6. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current is switching at the PHASE edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
 
 The bench search_cells is declared in `signoff/delaytrim.toml` but no row uses it, since its netlist comes from the flow's run and benches share no results.
