@@ -36,7 +36,7 @@ The final report's session holds both corners, so its worst slack is the worse o
 
 The slow view is the kit's lowest-supply Liberty (1.28 V, -40 C) and the fast view its fastest. Nothing in the kit covers 0.8 to 1.0 V, so the slack figures show that the netlist is sound at the kit's own corners, and the SPICE runs below show its function and delay at the rail.
 
-The flow was first run without excluding the delay cells. It then took clkdlybuf4s50_1 for all six port buffers, which the Liberty corners time in nanoseconds but which delayed CODE by 3.6 us after the PHASE rise at ss, 0 C and 0.8 V.
+The flow was first run without excluding the delay cells. It then took clkdlybuf4s50_1 for all six port buffers, which the Liberty corners time in nanoseconds but which delayed CODE by 3.6 us after the PHASE rise at ss, 0 C and 0.8 V (`signoff sim signoff/delaytrim.toml search_cells --corner slow`, the deck of commit 3ced730 on the netlist of commit 7b52d2a).
 
 The flow's own timing repair after clock tree synthesis is kept. Reading the SDC again once the tree is built matters where port budgets are a few ns and should count from the tree's latency. Ours are microseconds.
 
@@ -71,6 +71,6 @@ The deck ramps the supply through 10 Ohm, releases RST_N at 5 us and clocks PHAS
 | slow (ss, 0.8 V, 0 C) | 0 | 725 | 0.00412 | 0.00015 |
 | tt, 0.8 V, 27 C | 0 | 67 | 0.00431 | 0.00016 |
 
-These come from `make search_cells` on commit 778fcc6. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current is switching at the PHASE edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
+These come from `make search_cells` on commit 778fcc6. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current flows at the PHASE and EARLY edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
 
 The bench search_cells is declared in `signoff/delaytrim.toml` but no row uses it, since its netlist comes from the flow's run and benches share no results.
