@@ -1,11 +1,11 @@
 # zcs_search timing in the converter's PHASE frame (ns, pF)
 
 # PHASE clock
-# We constrain the real 25 kHz clock, since every path is a few ns long
-# against microseconds of budget. Setup slack is large by design, and hold
-# slack, which no period helps, is the figure to watch. The waveform is left
-# at its default because the flow's global route step redefines the clock
-# without it, and no register uses the PHASE fall.
+# We constrain the real 25 kHz clock, since every clocked path is a few ns
+# long against microseconds of budget. The waveform stays at its default, with
+# the fall at 20 us rather than 15 us, because the flow's global route step
+# creates the clock again without one. No path runs from a rising-edge
+# register to a falling-edge one, where that would allow 5 us too much.
 create_clock -name phase -period 40000 [get_ports PHASE]
 set_clock_uncertainty -setup 0.2 [get_clocks phase]
 set_clock_uncertainty -hold 0.05 [get_clocks phase]

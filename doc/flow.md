@@ -42,7 +42,7 @@ The flow's own timing repair after clock tree synthesis is kept. Reading the SDC
 
 ## Constraints
 
-`flow/constraint.sdc` constrains PHASE at its real 40 us period. Every clocked path is a few ns long at the Liberty corners against microseconds of budget, so the setup figure comes from the bound on the asynchronous inputs, and hold slack is the other figure that tells us something. The clock keeps its default waveform, because the flow's global route step creates the clock again without one, and no register of this RTL uses the PHASE fall.
+`flow/constraint.sdc` constrains PHASE at its real 40 us period. Every clocked path is a few ns long at the Liberty corners against microseconds of budget, so the setup figure comes from the bound on the asynchronous inputs, and hold slack is the other figure that tells us something. The clock keeps its default waveform, with the fall at 20 us rather than 15 us, because the flow's global route step creates the clock again without one. That would allow 5 us too much only on a path from a rising-edge register to a falling-edge one, and there is none.
 
 EARLY gets input delays of 15 us (min) and 20.1 us (max) after the rise. CODE gets an output delay of 35 us, so it is due 5 us after the rise, which leaves the DAC 10 us to settle before the PHASE fall. RST_N changes with no relation to PHASE, so in place of a clocked check it gets a 10 ns bound to its registers (set_max_delay with -ignore_clock_latency, and no hold check). After a reset every CODE register holds its value at the next PHASE rise and only armed changes, so a release close to that edge only delays the search by one cycle. READY gets the same bound if the RTL has such a port. Inputs are driven by an inv_2 and each output carries 50 fF.
 
