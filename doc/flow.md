@@ -56,7 +56,7 @@ The script also fails when the flow's check_setup, run at the floorplan, reports
 | setup_slack_ns | 8.746 | at least 0 | RST_N to the CODE[3] register against the 10 ns bound, slow corner |
 | hold_slack_ns | 0.273 | at least 0 | CODE[3] register to itself, fast corner |
 
-These come from `signoff sim signoff/delaytrim.toml flow --corner tt --out /tmp/wt-flow-sim` on commit 778fcc6, which took 102 s of wall time on one core. The worst clocked setup path, from the CODE[3] register to its port at the slow corner, has 4990 ns of slack. The routed block has 35 cells: five registers, 19 gates, six port buffers (five buf_1 and a buf_2 on RST_N), a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
+These come from `signoff sim signoff/delaytrim.toml flow --corner tt --out /tmp/wt-flow-sim` on commit 3f25c3d, which took 118 s of wall time on one core. The worst clocked setup path, from the CODE[3] register to its port at the slow corner, has 4990 ns of slack. The routed block has 35 cells: five registers, 19 gates, six port buffers (five buf_1 and a buf_2 on RST_N), a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
 
 ## Cells at the macro's rail
 
@@ -71,6 +71,6 @@ The deck ramps the supply through 10 Ohm, releases RST_N at 5 us and clocks PHAS
 | slow (ss, 0.8 V, 0 C) | 0 | 725 | 0.00412 | 0.00015 |
 | tt, 0.8 V, 27 C | 0 | 67 | 0.00431 | 0.00016 |
 
-These come from `make search_cells` on commit 778fcc6. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current flows at the PHASE and EARLY edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
+These come from `make search_cells` on commit 3f25c3d. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current flows at the PHASE and EARLY edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
 
 The bench search_cells is declared in `signoff/delaytrim.toml` but no row uses it, since its netlist comes from the flow's run and benches share no results.
