@@ -43,10 +43,12 @@ meas tran supply_avg avg i(Vsupply) from=80u to=200u
 meas tran ready_end find v(ready) at=200u
 meas tran pulse_on when v(pmos_on)=0.4 rise=3
 let idd_analog = -supply_avg * 1e6
-* the search logic is RTL here, so its 0.05 uA is the leakage estimate of its cells
-let idd_total = idd_analog + 0.05
+* The search logic is RTL here. Its routed cells drew 4.6 nA at tt and 0.8 V over the same
+* PHASE cycles in the search_cells testbench, which needs the flow's netlist, so the figure
+* is added by hand.
+let idd_total = idd_analog + 0.0046
 echo "idd_analog_ua = $&idd_analog"
-echo "idd_logic_estimate_ua = 0.05"
+echo "idd_logic_ua = 0.0046"
 echo "idd_avg_ua = $&idd_total"
 .endc
 .end
