@@ -1,11 +1,12 @@
 # Search logic: stock flow and cells at the rail
 
-zcs_search holds CODE and the armed flag in five registers clocked by the rising edge of PHASE, with RST_N as an asynchronous reset. We take it through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with one script, and then simulate the routed cells from the kit's SPICE netlists at the macro's 0.8 V rail, where the kit has no Liberty.
+zcs_search holds CODE and the armed flag in five registers clocked by the rising edge of PHASE, and READY at the PHASE fall in a sixth, all with RST_N as an asynchronous reset. We take it through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) with one script, and then simulate the routed cells from the kit's SPICE netlists at the macro's 0.8 V rail, where the kit has no Liberty.
 
 | Port | Direction | Timing in the macro |
 |---|---|---|
 | PHASE | in | 25 kHz clock, high for the 15 us NMOS phase |
 | RST_N | in | asynchronous reset, released with no relation to PHASE |
+| READY | in | sampled at each PHASE fall, changes with no relation to PHASE |
 | EARLY | in | settles 15 to 20.1 us after a PHASE rise, once the pulse has ended |
 | CODE[3:0] | out | must reach the DAC by the PHASE fall, 15 us after the rise |
 
@@ -44,7 +45,7 @@ The flow's own timing repair after clock tree synthesis is kept. Reading the SDC
 
 `flow/constraint.sdc` constrains PHASE at its real 40 us period. Every clocked path is a few ns long at the Liberty corners against microseconds of budget, so the setup figure comes from the bound on the asynchronous inputs, and hold slack is the other figure that tells us something. The clock keeps its default waveform, with the fall at 20 us rather than 15 us, because the flow's global route step creates the clock again without one. That would allow 5 us too much only on a path from a rising-edge register to a falling-edge one, and there is none.
 
-EARLY gets input delays of 15 us (min) and 20.1 us (max) after the rise. CODE gets an output delay of 35 us, so it is due 5 us after the rise, which leaves the DAC 10 us to settle before the PHASE fall. RST_N changes with no relation to PHASE, so in place of a clocked check it gets a 10 ns bound to its registers (set_max_delay with -ignore_clock_latency, and no hold check). After a reset every CODE register holds its value at the next PHASE rise and only armed changes, so a release close to that edge only delays the search by one cycle. READY gets the same bound if the RTL has such a port. Inputs are driven by an inv_2 and each output carries 50 fF.
+EARLY gets input delays of 15 us (min) and 20.1 us (max) after the rise. CODE gets an output delay of 35 us, so it is due 5 us after the rise, which leaves the DAC 10 us to settle before the PHASE fall. RST_N changes with no relation to PHASE, so in place of a clocked check it gets a 10 ns bound to its registers (set_max_delay with -ignore_clock_latency, and no hold check). After a reset every CODE register holds its value at the next PHASE rise and only armed changes, so a release close to that edge only delays the search by one cycle. READY gets the same bound. Inputs are driven by an inv_2 and each output carries 50 fF.
 
 The script also fails when the flow's check_setup, run at the floorplan, reports a port without a delay or an unconstrained or unclocked pin, so a new port of the RTL cannot pass unconstrained.
 
@@ -53,10 +54,10 @@ The script also fails when the flow's check_setup, run at the floorplan, reports
 | Figure | Value | Limit | Path |
 |---|---|---|---|
 | route_violations | 0 | at most 0 | |
-| setup_slack_ns | 8.746 | at least 0 | RST_N to the CODE[3] register against the 10 ns bound, slow corner |
-| hold_slack_ns | 0.273 | at least 0 | CODE[3] register to itself, fast corner |
+| setup_slack_ns | 5.245 | at least 0 | an asynchronous input against its 10 ns bound, slow corner |
+| hold_slack_ns | 0.231 | at least 0 | fast corner |
 
-These come from `signoff sim signoff/delaytrim.toml flow --corner tt --out /tmp/wt-flow-sim` on commit 3f25c3d, which took 118 s of wall time on one core. The worst clocked setup path, from the CODE[3] register to its port at the slow corner, has 4990 ns of slack. The routed block has 35 cells: five registers, 19 gates, six port buffers (five buf_1 and a buf_2 on RST_N), a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
+These come from the flow run of `make search_cells` on the sources of commit bb27fd3, the RTL with READY. Before READY was added, `signoff sim signoff/delaytrim.toml flow --corner tt` on commit 3f25c3d gave 0 violations, 8.746 ns (RST_N to the CODE[3] register) and 0.273 ns (CODE[3] register to itself) in 118 s of wall time on one core. The worst clocked setup path, from the CODE[3] register to its port at the slow corner, has 4990 ns of slack. On commit 3f25c3d, before READY, the routed block had 35 cells: five registers, 19 gates, six port buffers (five buf_1 and a buf_2 on RST_N), a clock tree of three clkbuf_8 and a clkbuf_1 load, and the conb_1 that ties armed's input high.
 
 ## Cells at the macro's rail
 
@@ -68,9 +69,9 @@ The deck ramps the supply through 10 Ohm, releases RST_N at 5 us and clocks PHAS
 
 | Corner | code_errors | code_delay_ns | idd_avg_ua | idd_idle_ua |
 |---|---|---|---|---|
-| slow (ss, 0.8 V, 0 C) | 0 | 725 | 0.00412 | 0.00015 |
-| tt, 0.8 V, 27 C | 0 | 67 | 0.00431 | 0.00016 |
+| slow (ss, 0.8 V, 0 C) | 0 | 717 | 0.00435 | 0.00017 |
+| tt, 0.8 V, 27 C | 0 | 66 | 0.00457 | 0.00018 |
 
-These come from `make search_cells` on commit 3f25c3d. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current flows at the PHASE and EARLY edges, and leakage is about 0.15 nA. The 4.3 nA at tt and 0.8 V is the figure to take in place of the 0.05 uA estimate of the search logic in the supply budget.
+These come from `make search_cells` on the RTL with READY (the same run as the flow figures above). READY is high from 3 us, before the reset is released. code_delay_ns is the time from the PHASE rise to the later of the two CODE bits that change when 9 becomes 10. idd_avg_ua averages the supply current over six whole PHASE cycles, and idd_idle_ua over 19 us with PHASE low and EARLY steady. Nearly all of the current flows at the PHASE and EARLY edges, and leakage is about 0.15 nA. The supply bench adds the 4.6 nA at tt and 0.8 V by hand in place of the earlier 0.05 uA estimate of the search logic.
 
 The bench search_cells is declared in `signoff/delaytrim.toml` but no row uses it, since its netlist comes from the flow's run and benches share no results.
