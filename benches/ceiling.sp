@@ -22,8 +22,8 @@ Rtrim3 trim3 0 10k
 * the timer's blocks, with the comparator's output left unconnected
 xiref vdd 0 ix_dac ih_ramp ib_cmp ib_ceil ready iref
 xdac vdd 0 ix_dac code0 code1 code2 code3 vth dac
-xramp vdd 0 ih_ramp trim0 trim1 trim2 trim3 run ramp ceil ib_ceil ramp
-xcmp vdd 0 ib_cmp ramp vth run phase cmp_out comparator
+xramp vdd 0 ih_ramp trim0 trim1 trim2 trim3 run ramp ceil ib_ceil itimer ramp
+xcmp vdd 0 ib_cmp ramp vth run phase cmp_out itimer comparator
 Ccmp_out cmp_out 0 5f
 
 * STOP held low, so only CEIL can end the pulse

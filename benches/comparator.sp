@@ -16,7 +16,9 @@ Vramp ramp_src 0 pwl(0 0 16.03u 0 {16.03u + 0.4/slope} 0.4)
 Rramp ramp_src inp 1k
 Rburst BURST_SRC burst 1k
 Raz AZ_SRC az 1k
-Xcmp VDD 0 IBIAS inp inn burst az OUT comparator
+* the ramp's copy for the storage timer, as at tt
+Itimer VDD itimer 9.6n
+Xcmp VDD 0 IBIAS inp inn burst az OUT itimer comparator
 * pulse_control input stand-in
 Xload_n load OUT 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xload_p load OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

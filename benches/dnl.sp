@@ -68,7 +68,7 @@ xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase re
 * guard, default tolerances and steps of up to 100 ns gave every width within
 * 1.2 ns of a run at a fixed 0.5 ns step, on the design before the offset
 * storage (make convergence).
-.option method=gear klu
+.option method=gear
 .save v(pmos_on) v(phase) v(ready) v(vdd)
 
 .control

@@ -48,7 +48,7 @@ Cearly early 0 5f
 Cready ready 0 5f
 
 * the dnl bench's solver settings, whose widths agree with a fixed 2 ns step within 1 ns
-.option method=gear trtol=1 reltol=2e-4 klu
+.option method=gear trtol=1 reltol=2e-4
 .save v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth)
 
 .control

@@ -19,8 +19,12 @@ Vramp ramp_src 0 pwl(0 0 16.03u 0 20.03u 0.28)
 Rramp_stored ramp_src inp_stored 1k
 Rramp_bare ramp_src inp_bare 1k
 
-Xstored vdd 0 ibias_stored inp_stored inn_stored burst az out_stored comparator
-Xbare vdd 0 ibias_bare inp_bare inn_bare burst az out_bare comparator
+* the ramp's copies for the storage timers, as at tt
+Itimer_stored vdd itimer_stored 9.6n
+Itimer_bare vdd itimer_bare 9.6n
+
+Xstored vdd 0 ibias_stored inp_stored inn_stored burst az out_stored itimer_stored comparator
+Xbare vdd 0 ibias_bare inp_bare inn_bare burst az out_bare itimer_bare comparator
 
 * The second copy stores nothing, since a bench source holds its mirror gate at x1, as it was
 * before storage was built, without the store's load on x1. Its figure is the offset that the

@@ -31,7 +31,7 @@ Rtrim2 trim2 vdd 10k
 Rtrim3 trim3 0 10k
 Rrun run vdd 10k
 Iceil ceil_bias 0 25n
-xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias ramp
+xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias 0 ramp
 Vramp ramp 0 0.1
 Cceil ceil 0 5f
 

@@ -19,8 +19,8 @@ FINAL_US = 5
 # the startup bench's loads, idle between pulses: CODE 8, TRIM 7, RUN low, offset storage on
 LOADS = """
 xdac vdd 0 ix code0 code1 code2 code3 vth dac
-xramp vdd 0 ih trim0 trim1 trim2 trim3 run ramp ceil ic ramp
-xcmp vdd 0 ib ramp vth run az stop comparator
+xramp vdd 0 ih trim0 trim1 trim2 trim3 run ramp ceil ic itimer ramp
+xcmp vdd 0 ib ramp vth run az stop itimer comparator
 Cstop stop 0 5f
 Cceil ceil 0 5f
 Cready ready 0 5f

@@ -15,8 +15,8 @@ vih ramp_bias ih 0
 vib comparator_bias ib 0
 vic ceil_bias ic 0
 xdac vdd 0 dac_bias code0 code1 code2 code3 vth dac
-xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias ramp
-xcmp vdd 0 comparator_bias ramp vth run az stop comparator
+xramp vdd 0 ramp_bias trim0 trim1 trim2 trim3 run ramp ceil ceil_bias itimer ramp
+xcmp vdd 0 comparator_bias ramp vth run az stop itimer comparator
 Cstop stop 0 5f
 Cceil ceil 0 5f
 

@@ -60,7 +60,8 @@ def deck(header, netlist):
         parts += [
             f"Ibias_{name} ibias_{name} 0 100n",
             f"Vinject_{name} inject_{name} 0 dc 0 ac 1",
-            f"X{name} vdd 0 ibias_{name} inp inn burst az out_{name} inject_{name} comparator_{name}",
+            f"Itimer_{name} vdd itimer_{name} 9.6n",
+            f"X{name} vdd 0 ibias_{name} inp inn burst az out_{name} itimer_{name} inject_{name} comparator_{name}",
             f"Cload_{name} out_{name} 0 5f",
         ]
     saves = " ".join(f"v(x{name}.{store}) v(x{name}.loop_in)" for name, (_, store) in LOOPS.items())

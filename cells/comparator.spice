@@ -1,6 +1,6 @@
 * comparator: folded-cascode two-stage comparator with burst bias and offset storage
 
-.subckt comparator VDD VSS IBIAS INP INN BURST AZ OUT
+.subckt comparator VDD VSS IBIAS INP INN BURST AZ OUT ITIMER
 
 * Bias diode, 100 nA from the reference. Its mismatch scales every current of the stage and with
 * them the delay, by 0.1 mV of trip error per mV, so it is 32 um2, and every copy of it has the
@@ -11,19 +11,18 @@ XMP0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=
 XMNA azb AZ VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPA azb AZ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Storage timer. A copy of the bias charges tcap from each AZ rise, and the burst starts when
-* tcap passes the built-in offset of an unbalanced PMOS pair, about 0.1 V. The bias comes from
-* a resistor, so the trip time follows C_T times R_H and no longer the supply or an inverter's
-* threshold: 9.5 us at tt, 13.5 us at slow. The copy is long for matching (40 um2), about 5 nA.
-XMTT tcap IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCT tcap VSS sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+* Storage timer. A copy of the trimmed ramp current from the ramp's mirror charges C_T on
+* ITIMER from each AZ rise, and the burst starts when ITIMER passes the built-in offset of an
+* unbalanced PMOS pair, about 0.1 V. The trim holds C_R over the ramp current constant, and
+* C_T is a MIM capacitor as C_R is, so the trip time no longer follows C times R.
+XCT ITIMER VSS sky130_fd_pr__cap_mim_m3_1 w=19.3 l=19.3
 * L = 1 um keeps the off leakage far below the charging current at the fast corner
-XMTR tcap azb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTR ITIMER azb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Pair on 5 nA. XMTA is eight units of XMTB, so the currents balance with tcap above XMTB's
+* Pair on 5 nA. XMTA is eight units of XMTB, so the currents balance with ITIMER above XMTB's
 * gate on VSS. XMTA's gate is part of the timer's capacitance.
 XMTQ tq IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMTA ta tcap tq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMTA ta ITIMER tq VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMTB tm VSS tq VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTM tm tm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTK ta tm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,6 +1,6 @@
 * ramp: trimmed charging mirror, ramp capacitor and ceiling detector
 
-.subckt ramp VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 RUN RAMP CEIL ICEIL
+.subckt ramp VDD VSS IBIAS TRIM0 TRIM1 TRIM2 TRIM3 RUN RAMP CEIL ICEIL ITIMER
 
 * control complements
 XMNT0 trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -185,6 +185,13 @@ XMTO3_7 to3_7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.
 XSTO3_7 to3_7 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDUM0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDUM1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Copy of four output units for the comparator's storage timer, about 10 nA. Its current
+* follows the trimmed ramp current, without the output side's trim units.
+XMTM0 ITIMER IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMTM1 ITIMER IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMTM2 ITIMER IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMTM3 ITIMER IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
 
 * output steering, a transmission gate so that the ramp reaches the ceiling at 0.8 V
 XSRUN iout RUN RAMP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

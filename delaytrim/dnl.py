@@ -64,14 +64,19 @@ def linearity(width):
     return float(np.max(np.abs(steps / mean - 1))), float(np.min(steps))
 
 
-def evaluate(table):
-    width = widths(table)
+def figures(width):
+    """Widths, mean step, DNL and smallest step, as the benches print them."""
+    width = np.asarray(width, dtype=float)
     dnl, smallest = linearity(width)
-    figures = {f"width_ns_{code:02d}": value * 1e9 for code, value in enumerate(width)}
-    figures["mean_step_ns"] = (width[-1] - width[0]) / (CODES - 1) * 1e9
-    figures["dnl_max_lsb"] = dnl
-    figures["min_step_ns"] = smallest * 1e9
-    return figures
+    result = {f"width_ns_{code:02d}": value * 1e9 for code, value in enumerate(width)}
+    result["mean_step_ns"] = (width[-1] - width[0]) / (CODES - 1) * 1e9
+    result["dnl_max_lsb"] = dnl
+    result["min_step_ns"] = smallest * 1e9
+    return result
+
+
+def evaluate(table):
+    return figures(widths(table))
 
 
 def main():

@@ -19,8 +19,8 @@ SOLVER = {
     "bench": ["* breakpoints at the pulse edges",
               ".include {root}/benches/solver_guard.inc",
               "xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=20n",
-              ".option method=gear klu"],
-    "reference": [".option method=gear reltol=1e-4 klu"],
+              ".option method=gear"],
+    "reference": [".option method=gear reltol=1e-4"],
 }
 STEPS = {"bench": ("4n", "100n"), "reference": ("0.5n", "0.5n")}
 

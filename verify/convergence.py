@@ -18,7 +18,7 @@ RECORD = ROOT / "doc/convergence.md"
 LIMIT_NS = 2.0
 
 # The reference takes every step at 0.5 ns or less, with no breakpoint guard.
-REFERENCE_OPTIONS = ".option method=gear reltol=1e-4 klu"
+REFERENCE_OPTIONS = ".option method=gear reltol=1e-4"
 REFERENCE_STEP = "0.5n"
 
 
@@ -42,7 +42,10 @@ def reference_dnl_deck():
 
 
 def benches():
-    dnl = simulate.project_benches()["dnl"]
+    # CI's dnl bench takes its 16 widths from the trim bench's pulse runs after the tester's
+    # trim, so the pulses pair covers its solver too. The deck keeps the 16-code comparison
+    # at TRIM 7.
+    dnl = {"name": "dnl", "deck": "benches/dnl.sp", "post": "python3 -m delaytrim.dnl"}
     return [
         dnl,
         {"name": "dnl_reference", "deck": str(reference_dnl_deck().relative_to(ROOT)), "post": dnl["post"],
