@@ -5,8 +5,8 @@ model_blocks: threshold at each CODE and ramp slope at each TRIM, for the model'
 * and TRIM k. The threshold is read at its end and the ramp runs for 2.5 us from 8 us in.
 xiref vdd 0 ix_dac ih_ramp ib_cmp ib_ceil ready iref
 xdac vdd 0 ix_dac code0 code1 code2 code3 vth dac
-xramp vdd 0 ih_ramp trim0 trim1 trim2 trim3 run ramp ceil ib_ceil ramp
-xcmp vdd 0 ib_cmp ramp vth run phase stop comparator
+xramp vdd 0 ih_ramp trim0 trim1 trim2 trim3 run ramp ceil ib_ceil itimer ramp
+xcmp vdd 0 ib_cmp ramp vth run phase stop itimer comparator
 Cstop stop 0 5f
 
 * supply from zero, so that the reference starts as on silicon
