@@ -48,7 +48,7 @@ The scale mismatch is not yet within range. At slow the width's scale has about 
 
 The comparator's first stage is a PMOS pair folded into NMOS sinks, with a PMOS mirror load, and a second stage that is a PMOS common-source device. Its own offset (6.9 mV sigma at slow in the first circuit, 9.1 mV in the present one without storage) is stored in every NMOS phase.
 
-A timer inside the comparator, a 1/20 copy of its bias charging a small MIM capacitor from each PHASE rise, raises the burst bias 8.0 to 10.2 us after PHASE rises (tt, slow, fast, at most 11.5 us with mismatch at slow). From then until PHASE falls the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to the mirror's diode, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and a hold, timed by the same RC as the break-before-make delay with twice its capacitor, keeps the burst on until RUN takes over. The offset is therefore stored at the bias and the common mode of the decision.
+A timer inside the comparator raises the burst bias once a 19.3 um square MIM capacitor, charged from each PHASE rise by a copy of four of the ramp mirror's output units (about 10 nA), passes the built-in offset of an unbalanced PMOS pair, about 0.1 V. The trim holds the ramp current in proportion to `C_R`, so the timer follows the trimmed die rather than C times R. It trips 9.5 us after PHASE rises at tt with TRIM 7, 11.4 us at slow with TRIM 2 and 8.1 us at fast with TRIM 13 (pulse runs of 140 us on the loop testbench's deck with the cells of commit 7d98b47, extracted). The first two timers, on a copy of the comparator's own bias, tripped 13.5 us or more into PHASE high at slow and left some dies too little storage (see the failure notes). From then until PHASE falls the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to the mirror's diode, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and a hold, timed by the same RC as the break-before-make delay with twice its capacitor, keeps the burst on until RUN takes over. The offset is therefore stored at the bias and the common mode of the decision.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -82,7 +82,7 @@ The start-up circuit injects into both cores during the supply ramp and turns it
 | ramp | 0.14 uA, and 0.12 uA for the ceiling detector |
 | comparator | 0.11 uA idle, 4.5 uA during storage and the ramp |
 | zcs_latch, pulse_control | under 0.01 uA |
-| zcs_search | 0.05 uA, an estimate, since it runs as RTL |
+| zcs_search | 4.6 nA at tt, 4.4 nA at slow, routed cells from the kit's SPICE (`make search_cells`) |
 
 The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 6 us of every PHASE high for the storage as well as during the ramp. The total, 1.76 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15 (`signoff sim`, tt, 0.8 V, extracted).
 
