@@ -15,8 +15,8 @@ Before design work began, the plan was read against the specification in indepen
    * - 1
      - Typical corner, code 0. A first stage at 100 nA integrates ``gm*slope*t`` after the crossing for 220 to 280 ns, so code 0 comes out about a third long after trim, and ``t_d`` moves with the ramp slope and so with TRIM.
      - blocks code0_after_trim
-     - The comparator's first stage is burst-biased near 1.5 uA while RUN is high. ``N0`` is 2.91 units, sized from the achieved ``t_d`` (about 113 ns at 70 mV/us). The real-number model carries ``t_d`` against slope, on nominal figures until its fit from block runs is built.
-     - ``comparator`` bench (``td_ns_35``, ``td_ns_70``, ``td_ns_140``) at every corner. model_agreement is pending.
+     - The comparator's first stage is burst-biased near 1.5 uA while RUN is high. ``N0`` is 2.91 units, sized from the achieved ``t_d`` (about 113 ns at 70 mV/us). The real-number model carries ``t_d`` against slope, fitted from the comparator bench in the model bench.
+     - ``comparator`` bench (``td_ns_35``, ``td_ns_70``, ``td_ns_140``) at every corner, and the ``model`` bench (model_agreement) at tt.
    * - 2
      - Code 0 at the slow and fast corners and code 15 with passives high at 70 C. The first budget left drift and supply terms out of the code-0 sum, and a linear trim met the hot drift with 5.7% steps.
      - blocks both trim rows
@@ -35,13 +35,13 @@ Before design work began, the plan was read against the specification in indepen
    * - 5
      - Any die at the slow corner. A 20 um2 pair has an offset near 4 mV, about 66 ns at code 0, and TRIM does not remove it.
      - blocks the product on silicon
-     - The comparator stores its offset in the last microseconds of every PHASE high. The mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its own trip point on a coupling capacitor. The trip error at the slow corner falls from 9.1 mV sigma to 0.24 mV sigma (30 samples), against a bound of 0.37 mV. The residual goes into the yield model, which is not built yet.
+     - The comparator stores its offset in the last microseconds of every PHASE high. The mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its own trip point on a coupling capacitor. The trip error at the slow corner falls from 9.1 mV sigma to 0.24 mV sigma (30 samples), against a bound of 0.37 mV. The residual is to go into the yield model, which is not built yet.
      - ``offset`` bench (comparator_offset, comparator_offset_unstored) at slow with 30 samples, ``storage_loop`` bench (storage_loop_margin) at every corner, and the planted fault ``burst_on_run_only``.
    * - 6
      - The loop bench at every corner. Without ``vcc`` the d_cosim bridges assume 3.3 V logic, the search stays in reset at code 8, and 150 mV still passes with a dead search.
      - blocks the loop rows and hides a dead search
      - The bridges switch at ``vdd/2`` and drive ``vdd``. The bench prints CODE each cycle and computes settle_cycles from the trajectory, and a run that never settles fails.
-     - ``loop`` bench at 60 and 150 mV at every corner, which prints the code of each of its 20 cycles, and ``tests/test_loop.py``. The planted logic fault that should be caught through it is not built yet.
+     - ``loop`` bench at 60 and 150 mV at every corner, which prints the code of each of its 20 cycles, and ``tests/test_loop.py``. The planted logic fault, EARLY read the wrong way round, is caught by the ``rtl`` bench's closed-loop cases (rtl_bench).
    * - 7
      - Power-up with READY rising mid-cycle, a comparator that never trips, and a PHASE edge that switches both transistors at once.
      - costs reliability, no locked row sees it
