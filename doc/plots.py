@@ -2,6 +2,7 @@
 """Datasheet plots from the typical-corner runs of a whole `signoff run` (as `make test` leaves them)."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -29,14 +30,25 @@ def finish(figure, axis, xlabel, ylabel, title, name, legend="best"):
     figure.savefig(OUT / name, dpi=100)
 
 
+def printed(path, pattern):
+    """Figures that a command bench printed, as {name: value}."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(rf"({pattern}) = (\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
 def width_against_code(runs):
-    table = waves.read_table(runs / "dnl/tt/dnl.dat", dnl.COLUMNS)
-    widths = dnl.widths(table) * 1e6
-    codes = range(len(widths))
     figure, axis = plt.subplots(figsize=(5, 3.4))
+    codes = range(dnl.CODES)
     axis.plot(codes, [0.5 + code * 2.0 / 15 for code in codes], color="0.7", label="target")
-    axis.plot(codes, widths, "o-", label="extracted DAC, tt, 0.9 V, 27 C, TRIM 7")
-    finish(figure, axis, "CODE", "PMOS on-time (us)", "Pulse width against code", "width_vs_code.png")
+    for corner, label in (("tt", "tt, 0.9 V, 27 C"), ("slow", "slow, 0.8 V, 0 C"), ("fast", "fast, 1.0 V, 70 C")):
+        found = printed(runs / f"dnl/{corner}/command.log", r"width_ns_\d\d|trim_code")
+        widths = [found[f"width_ns_{code:02d}"] / 1000 for code in codes]
+        axis.plot(codes, widths, "o-", markersize=3, label=f"{label}, TRIM {int(found['trim_code'])}")
+    finish(figure, axis, "CODE", "PMOS on-time (us)", "Width against code after trim, extracted DAC", "width_vs_code.png")
 
 
 def code_trajectory(runs):

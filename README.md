@@ -18,7 +18,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
  +--+---------+   I_X   +-----+   |         |                                    |
  | iref       |-------->| dac |---+---------+     +------------+                 |
  | xhp core   |         +--^--+                   | zcs_search |<----------------+
- | hp core    |            +------ CODE[3:0] <----|   (RTL)    |<-- PHASE, RST_N
+ | hp core    |            +------ CODE[3:0] <----|   (RTL)    |<-- PHASE, READY, RST_N
  +------------+                                   +------------+
 ```
 
@@ -87,6 +87,12 @@ The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writ
 
 ![DAC layout](doc/img/dac_layout.png)
 
+## Model and search logic
+
+`model/zcs_timer_model.sv` is a real-number model of the timer behind the pins that the search logic sees. It computes each width from the delay equation, with one parameter for every DAC unit, every trim unit of the ramp mirror, the `N0` current, the comparator's residual offset and `t_d` against the ramp slope. The model bench fits those parameters from this run's block runs at the corner (the reference, DAC, ramp and comparator as the timer joins them, with RUN and PHASE from bench sources, and the comparator bench), runs the model at all 16 codes and compares it with the whole timer's widths on the extracted DAC. The model leaves out pulse_control's delays, the comparator's bias from the reference (the comparator bench feeds it an ideal 100 nA), the offset storage and its timer, everything that happens before READY, and the supply and temperature as inputs, since each fit holds at its own corner. The fixed values `C_R`, `R_L` and the mirror gain only scale products that the fit sets, and the model's mismatch parameters are not yet taken from block runs, so the yield bench is not built.
+
+zcs_search steps CODE at each PHASE rise only when the PHASE fall before it found READY high, since pulse_control starts no pulse otherwise and EARLY would be stale, and the skipped first edge after reset waits for READY too. Its self-checking testbench drives the model and a behavioural inductor, checks the code trajectory against values computed in the testbench (reset to 8, the skipped edge, one step a cycle, saturation, settling within 16 cycles from 60 to 180 mV, and READY low for five cycles with EARLY high), and the reset test releases RST_N at eleven points of the PHASE cycle and looks for X or Z on CODE. The stock flow takes it through sky130_fd_sc_hd at the kit's slow and fast Liberty corners with a 5% derate, and `make search_cells` simulates the routed cells from the kit's SPICE at 0.8 V, where the kit has no Liberty (`doc/flow.md`).
+
 ## Records outside CI
 
 Three runs are too long for CI. Each is a make target whose script writes its record to `doc/` with the date and the commit it ran on.
@@ -129,7 +135,13 @@ Three records are too long for CI and are made by their own targets, each writte
     make crossings     # each block's shortest bench at seven crossings of the specification's ranges
     make mismatch      # block sigmas and 30 trimmed dies at the slow corner
 
-The other tools are ngspice 45 (with d_cosim), Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) for the layout script, and Python 3 with numpy and pytest, whose packages `make setup` installs from `requirements.txt`.
+The search logic has its own targets:
+
+    make rtl_bench     # the self-checking search testbench around the timer model, and the reset test
+    make flow          # the stock OpenROAD flow on zcs_search (sky130_fd_sc_hd)
+    make search_cells  # the routed cells from the kit's SPICE at 0.8 V, slow and tt
+
+The other tools are ngspice 45 (with d_cosim), Icarus Verilog, KLayout's Python module (`$PYTHON_EXE`) for the layout script, OpenROAD-flow-scripts in `$FLOW_HOME` (with Yosys, OpenROAD and KLayout) for the search logic, and Python 3 with numpy and pytest, whose packages `make setup` installs from `requirements.txt`.
 
 ## Layout of the repository
 
@@ -137,7 +149,9 @@ The other tools are ngspice 45 (with d_cosim), Icarus Verilog, KLayout's Python 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit for each block, and `zcs_timer` joining them |
 | `layout/` | the DAC's layout script and the script that draws its picture |
-| `rtl/` | `zcs_search.sv`, the sequential code search |
+| `rtl/` | `zcs_search.sv`, the sequential code search, and its testbenches in `rtl/tb/` |
+| `model/` | the real-number model of the timer, and the testbench that prints its widths for the model bench |
+| `flow/` | the stock flow's configuration, constraints and script for zcs_search, and the netlist writer for its SPICE run |
 | `benches/` | ngspice decks, and the trim and loop command benches that run the production trim first |
 | `delaytrim/` | the production trim procedure and the measurements that the benches print |
 | `sizing/` | gm/ID tables with their sweep, the resistor temperature record and the first-cut sizing |

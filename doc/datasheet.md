@@ -67,6 +67,33 @@ A ceiling detector ends any pulse that the comparator misses. A capacitive tap t
 
 At tt and 60 mV the zero crossing lies between codes 0 and 1, and the search walks down from code 8 and dithers between them from cycle 8. At 150 mV it dithers between 8 and 9 from the first cycle. At slow and 60 mV the loop's widths come out about 116 ns longer than the trim bench's for the same trimmed die, so the search saturates at code 0 with -0.94 mA at turn-off, and its approach cycle at code 1 ends at -2.16 mA, over the 2.0 mA of zcs_current. The loop holds PHASE low for the real 25 us, and at slow the comparator's storage timer leaves only about 2 us to restore the store after it. That case is open.
 
+## Real-number model
+
+The model (`model/zcs_timer_model.sv`) computes each width as the threshold over the ramp slope plus the comparator's delay at that slope, with every DAC unit, every trim unit and the `N0` current as parameters. The model bench fits them from block runs at the corner: a least-squares fit of the 16 static thresholds gives `N0` and one unit current per bit, a three-parameter fit of the ramp slope at the 16 TRIM codes gives its scale and the size of a trim unit on each side against a fixed one, and a straight line through the comparator bench's delays at 35, 70 and 140 mV/us gives `t_d` against the octaves of slope.
+
+| Fitted at tt | Value |
+|---|---|
+| `N0` | 2.993 units |
+| unit current | 9.75 nA, equal within 0.1% over the four bits |
+| ramp slope at TRIM 7 | 65.1 mV/us |
+| trim unit against a fixed unit | 0.950 on the output side, 0.946 on the input side |
+| `t_d` | 87.2 ns at 70 mV/us, 11.8 ns more for each halving of the slope |
+| largest width error against the transistors | 10.5 ns, at code 0 (the model is short) |
+
+The figures come from `signoff sim signoff/delaytrim.toml model --corner tt` on the sources of commit e7ca366 (extracted DAC). The model is short at every code, by 10.5 ns at code 0 and 1.3 ns at code 15.
+
+## Search logic
+
+| Figure | Value | Run |
+|---|---|---|
+| failed checks of the search testbench | 0 of 803 | rtl bench |
+| X or Z outputs after reset | 0 | rtl bench |
+| route violations, setup and hold slack | 0, 5.245 ns, 0.231 ns | stock flow, slow and fast Liberty with a 5% derate |
+| supply current of the routed cells at 0.8 V | 4.6 nA at tt, 4.4 nA at slow | `make search_cells` |
+| CODE delay after the PHASE rise at 0.8 V | 66 ns at tt, 717 ns at slow | `make search_cells` |
+
+The flow and cell figures come from `make search_cells` on the sources of commit bb27fd3, and the testbench figures from the whole run that the README's results cite. `doc/flow.md` gives the flow's settings.
+
 ## Reference start-up
 
 ![Reference start-up](img/reference_start.png)
