@@ -130,7 +130,13 @@ def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, n
     return [width * 1e9 for _, width in found]
 
 
-def tester_trim(folder, header, netlist, root, measured_trim=7):
+# The tester measures at TRIM 3, near the slow end. The comparator's storage timer runs on
+# the ramp current, and a slow die at TRIM 7 trips it so late that a mismatched one stored too
+# little and ended its code-15 pulse early on the tester.
+TESTER_TRIM = 3
+
+
+def tester_trim(folder, header, netlist, root, measured_trim=TESTER_TRIM):
     """The tester's step on this die: widths at codes 0 and 15 at 27 C and 0.9 V, then the
     TRIM that delaytrim.trim picks. Returns (TRIM, tester widths, predicted widths)."""
     tester = widths_ns(folder, [0, 15], measured_trim, header, netlist, root, temp=27, vdd=0.9, name="tester")
