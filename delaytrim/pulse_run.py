@@ -18,7 +18,7 @@ EDGE_NS = 5.0
 SOLVER = {
     "bench": ["* breakpoints at the pulse edges",
               ".include {root}/benches/solver_guard.inc",
-              "xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=20n",
+              "xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase ready solver_guard end_tick=2n hold_tick=5n",
               ".option method=gear"],
     "reference": [".option method=gear reltol=1e-4"],
 }

@@ -24,53 +24,57 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit dcad4c5, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN, every figure equal to an earlier run on 3abb791. Later commits change comments, documents, the pending list and the scripts of the records outside CI, and move the stability bench's printing into a shared function, after which that bench was run again at tt with the same figure. These figures predate three later changes, which that run did not cover: the width testbenches now clock PHASE from the start, the comparator's storage timer trips on an unbalanced pair's offset (the first one never tripped within PHASE high at slow, see the failure notes), and the reference feeds the DAC and the ramp from degenerated replicas of its cores. Single-bench runs on those changes gave supply_current 1.95 uA at tt, first_pulse_code15 0.87% at tt, and steps_positive missed in 4 of 30 samples at slow, and the rows marked open in `signoff/pending` say where the figures stand. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. The trim rows name `ramp` as their cell, so signoff reports them as on the schematic until the ramp is drawn, although their DAC is extracted too. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 1a679bf, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN. Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| code15_after_trim | at most 6% | 2.06% | fast, 0.8 V | extracted DAC | met |
-| code0_after_trim | at most 10% | 2.88% | slow, 0.8 V | extracted DAC | met |
-| dnl | at most 0.5 LSB | 0.013 LSB | slow | extracted DAC | met |
-| steps_positive | at least 0 ns | -67.3 ns | slow, sample 23 of 30 | extracted DAC | missed, pending (the other 29 samples: at least 73.5 ns) |
-| ref_startup | at most 100 us | 43.5 us | slow | schematic | met |
+| code15_after_trim | at most 6% | 4.15% | slow, 1.0 V | extracted DAC | met |
+| code0_after_trim | at most 10% | 1.02% | fast, 0.8 V | extracted DAC | met |
+| dnl | at most 0.5 LSB | STEPDNL | slow | extracted DAC | met |
+| steps_positive | at least 0 ns | STEPMIN | STEPWHERE | extracted DAC | STEPSTATUS |
+| ref_startup | at most 100 us | 41.7 us | slow | schematic | met |
 | ref_stability | at least 6 dB | 8.89 dB | slow | schematic | met |
-| zcs_typical | at most 2.0 mA | 0.90 mA | tt, 60 mV | extracted DAC | met |
+| zcs_typical | at most 2.0 mA | 0.86 mA | tt, 150 mV | extracted DAC | met |
 | search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | extracted DAC | met |
-| zcs_current | at most 2.0 mA | 2.16 mA | slow, 60 mV | extracted DAC | missed, pending (1.02 mA worst elsewhere) |
-| supply_current | at most 2.0 uA | 1.81 uA | tt, 0.8 V | extracted DAC | met, search logic estimated |
-| model_agreement | at most 40 ns | | | | not built |
+| zcs_current | at most 2.0 mA | 1.08 mA | fast, 150 mV | extracted DAC | met |
+| supply_current | at most 2.0 uA | 1.94 uA | tt, 0.8 V | extracted DAC | met, with the search logic's cells from their own run |
+| model_agreement | at most 40 ns | 10.5 ns | tt | extracted DAC | met |
 | yield (stretch) | at least 99.9% | | | | not built |
-| rtl_bench, rtl_reset | 0 | | | | not built |
-| flow_violations, flow_setup, flow_hold | 0 | | | | not built |
+| rtl_bench | 0 failures | 0 | | RTL and model | met |
+| rtl_reset | 0 outputs | 0 | | RTL | met |
+| flow_violations | 0 | 0 | | routed | met |
+| flow_setup, flow_hold | at least 0 ns | 5.245, 0.231 ns | slow and fast Liberty, 5% derate | routed | met |
 
 The project's own rows, one for each design-review case that no locked row sees:
 
 | Row | Limit | Figures (tt, slow, fast) | View | Status |
 |---|---|---|---|---|
-| comparator_delay | at most 150 ns | 87.3, 77.3, 98.2 ns | schematic | met |
-| comparator_offset | at most 0.37 mV sigma | 0.24 mV at slow, 30 samples | schematic | met |
-| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 9.10 mV at slow, 30 samples | schematic | printed for comparison |
+| comparator_delay | at most 150 ns | 87.5, 77.5, 98.5 ns | schematic | met |
+| comparator_offset | at most 0.37 mV sigma | 0.29 mV at slow, 30 samples | schematic | met |
+| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 7.80 mV at slow, 30 samples | schematic | printed for comparison |
 | storage_loop_margin | at least 60 deg | 99.8, 99.0, 106.0 deg | schematic | met |
 | latch_decision | -0.5 to 0.5 mA | 0.013, 0.102, -0.006 mA | schematic | met |
-| ceiling_end | 3 to 6 us | 4.29, 5.46, 3.31 us | schematic | met |
+| ceiling_end | 3 to 6 us | 4.30, 5.30, 3.42 us | schematic | met |
 | powerup_no_early_pulse | at most 0 | 0, 0, 0 | extracted DAC | met |
-| powerup_break_before_make | at least 10 ns | 20.0, 46.9, 11.4 ns | extracted DAC | met |
+| powerup_break_before_make | at least 10 ns | 20.1, 47.3, 11.4 ns | extracted DAC | met |
 | powerup_ramp_pulses | at most 0 | 0, 0, 0 | extracted DAC | met |
 | powerup_glitch_covered | at least 1 | 2, 3, 1 | extracted DAC | met |
-| first_pulse_code0 | at most 2% | 1.18, 0.62, 0.62% | extracted DAC | met |
-| first_pulse_code15 | at most 1% | 1.03, 0.09, 0.42% | extracted DAC | missed at tt, pending |
+| first_pulse_code0 | at most 2% | 1.45, 0.50, 0.69% | extracted DAC | met |
+| first_pulse_code15 | at most 1% | 1.17, 0.21, 0.56% | extracted DAC | missed at tt, pending |
 | vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0045, 0.0053, 0.0029 LSB | extracted | met |
 
-At tt the width runs from 493 ns at code 0 to 2459 ns at code 15 with TRIM 7 (dnl bench), and the trim bench picks TRIM 7 at tt, 3 at slow and 13 at fast. In closed loop the search settles between codes 0 and 1 at 60 mV and between 8 and 9 at 150 mV at tt. At slow and 60 mV it walks down to code 0 and stays there, because the loop's widths at that corner come out about 116 ns longer than the trim bench's, and the approach cycle at code 1 ends at -2.16 mA. The loop holds PHASE low for the real 25 us, where the comparator's store drifts longer than in the width benches' 4.5 us, and at slow its storage timer leaves only about 2 us to restore it, which is open with steps_positive. The supply figure is 1.76 uA measured on the analog blocks plus 0.05 uA estimated for the search logic's cells, which run as RTL. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.931 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 1496 s of wall time on 8 cores against the 30-minute aim (the run on 3abb791 took longer, with a long run outside CI sharing the cores). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU:
+CI spent CITIME in the timer's sign-off run on 8 cores against the 30-minute aim for the whole of CI, which is missed (pending). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU. The rows marked "before" were measured before the width and loop decks left KLU and the dnl bench took the tester's trim, and have not been measured since.
 
 | Bench | CPU | Aim |
 |---|---|---|
-| loop (tester trim, then 20 cycles at 60 mV) | 417 to 469 s | 240 s, missed |
-| first_pulse (both codes) | 189 s | 60 s, missed |
-| dnl (16 pulses, each after a 15 us PHASE high) | 148 s | 60 s, missed |
-| trim (tester step, then two supplies) | 105 to 116 s | 60 s, missed |
+| loop (tester trim, then 20 cycles at 60 mV) | 417 to 469 s, before | 240 s, missed |
+| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 261 s | 60 s, missed |
+| model (block runs, comparator bench, 16 pulses, the model in Icarus) | 262 s | 60 s, missed |
+| first_pulse (both codes) | 189 s, before | 60 s, missed |
+| trim (tester step, then two supplies) | 105 to 116 s, before | 60 s, missed |
+| flow (stock OpenROAD flow on zcs_search) | about 120 s of wall time on one core | 60 s, missed |
 | ceiling | 40 to 50 s | 60 s |
 | powerup | 46 s | 60 s |
 | comparator | 27 to 37 s | 60 s |
@@ -79,7 +83,7 @@ CI took 1496 s of wall time on 8 cores against the 30-minute aim (the run on 3ab
 | offset (one sample) | 4 s | 60 s |
 | storage_loop | 2 s | 60 s |
 
-The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, and from the extracted DAC.
+The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first.
 
 ## What is drawn
 

@@ -22,9 +22,9 @@ Each figure names its view and its run. "Extracted" means the drawn DAC's capaci
 
 ## Production trim
 
-TRIM moves unit devices of the ramp mirror from its output side to its input side, 40 + TRIM units in and 60 - TRIM units out, so the delay factor `(40 + TRIM) / (60 - TRIM)` rises from 0.667 to 1.222 in steps of about 4.2%. The tester measures the widths at codes 0 and 15 at 27 C and 0.9 V with TRIM at 7 and calls `delaytrim.trim.pick`. It splits each width into the ramp part `step * (N0 + CODE)`, which scales with the delay factor, and `t_d`, which does not, predicts both widths for every TRIM, and picks the TRIM whose worse error, each counted against its own limit (10% at code 0, 6% at code 15), is smallest when both widths are aimed 0.55% short. The aim splits the drift of res_high_po evenly between 0 C (-1.3%) and 70 C (+2.4%).
+TRIM moves unit devices of the ramp mirror from its output side to its input side, 40 + TRIM units in and 60 - TRIM units out, so the delay factor `(40 + TRIM) / (60 - TRIM)` rises from 0.667 to 1.222 in steps of about 4.2%. The tester measures the widths at codes 0 and 15 at 27 C and 0.9 V with TRIM at 3 and calls `delaytrim.trim.pick`. TRIM 3 lies near the slow end, where the comparator's storage timer, which runs on the ramp current, trips in time even on a slow die. It splits each width into the ramp part `step * (N0 + CODE)`, which scales with the delay factor, and `t_d`, which does not, predicts both widths for every TRIM, and picks the TRIM whose worse error, each counted against its own limit (10% at code 0, 6% at code 15), is smallest when both widths are aimed 0.55% short. The aim splits the drift of res_high_po evenly between 0 C (-1.3%) and 70 C (+2.4%). A die that no TRIM brings within both limits is rejected (`delaytrim.trim.Rejected`), for example one whose widths are 0.6 of nominal, for which TRIM 15 still leaves code 15 about 16% short.
 
-For example, the slow die gives 588 ns and 2922 ns at TRIM 7 on the tester, gets TRIM 3, and then gives 514 ns and 2484 ns at 0 C and 0.8 V (trim bench, extracted, `signoff sim` on the final design). The trim bench picks TRIM 7 at tt and 13 at fast, so two codes of range are left at the slow end and two at the fast end. The loop bench runs the same procedure before its 20 cycles, so every closed-loop figure is that of a trimmed die.
+For example, the slow die gives 519 ns and 2555 ns at TRIM 3 on the tester, gets TRIM 2, and then gives 500 ns and 2414 ns at 0 C and 0.8 V (trim bench, extracted). The trim bench picks TRIM 7 at tt and 13 at fast, so two codes of range are left at the slow end and two at the fast end. The loop bench runs the same procedure before its 20 cycles, so every closed-loop figure is that of a trimmed die.
 
 ## Error budget after trim
 
@@ -32,11 +32,12 @@ The deterministic terms are measured: the trim bench gives the worst error over 
 
 | Term | Code 0 | Code 15 | Source |
 |---|---|---|---|
-| deterministic, worst corner and supply | 2.9% (14 ns) | 2.1% | trim bench at tt, slow, fast |
+| deterministic, worst corner and supply | 1.0% (5 ns) | 4.1% | trim bench at tt, slow, fast |
 | `N0` cell, sigma | 8.0 ns | 8.0 ns | `benches/scale_blocks.sp`, 30 samples at slow |
-| comparator residual offset, sigma | 3.8 ns (0.24 mV at 16 ns/mV) | 3.8 ns | comparator_offset row, 30 samples at slow |
-| random at 3.29 sigma | 29 ns | 29 ns (1.2%) | |
-| total | 43 ns against 50 ns | 3.3% against 6% | |
+| comparator residual offset, sigma | 4.6 ns (0.29 mV at 16 ns/mV) | 4.6 ns | comparator_offset row, 30 samples at slow |
+| jitter, sigma | 5.2 ns | 7.2 ns | noise bench at slow with TRIM 3, an estimate (`doc/noise.md`) |
+| random at 3.29 sigma | 35 ns | 39 ns (1.5%) | |
+| total | 40 ns against 50 ns | 5.6% against 6% | |
 
 The mismatch record measures the same thing directly on 30 trimmed dies at slow (`make mismatch`, extracted): code 0 comes out at 509 ns mean with 11.5 ns sigma, since the units' mismatch at code 15 also moves the trim, and its worst sample is 9.0% long, inside the 10% limit.
 
@@ -65,40 +66,13 @@ A ceiling detector ends any pulse that the comparator misses. A capacitive tap t
 
 ![Code trajectory](img/code_trajectory.png)
 
-At tt and 60 mV the zero crossing lies between codes 0 and 1, and the search walks down from code 8 and dithers between them from cycle 8. At 150 mV it dithers between 8 and 9 from the first cycle. At slow and 60 mV the loop's widths come out about 116 ns longer than the trim bench's for the same trimmed die, so the search saturates at code 0 with -0.94 mA at turn-off, and its approach cycle at code 1 ends at -2.16 mA, over the 2.0 mA of zcs_current. The loop holds PHASE low for the real 25 us, and at slow the comparator's storage timer leaves only about 2 us to restore the store after it. That case is open.
-
-## Real-number model
-
-The model (`model/zcs_timer_model.sv`) computes each width as the threshold over the ramp slope plus the comparator's delay at that slope, with every DAC unit, every trim unit and the `N0` current as parameters. The model bench fits them from block runs at the corner: a least-squares fit of the 16 static thresholds gives `N0` and one unit current per bit, a three-parameter fit of the ramp slope at the 16 TRIM codes gives its scale and the size of a trim unit on each side against a fixed one, and a straight line through the comparator bench's delays at 35, 70 and 140 mV/us gives `t_d` against the octaves of slope.
-
-| Fitted at tt | Value |
-|---|---|
-| `N0` | 2.993 units |
-| unit current | 9.75 nA, equal within 0.1% over the four bits |
-| ramp slope at TRIM 7 | 65.1 mV/us |
-| trim unit against a fixed unit | 0.950 on the output side, 0.946 on the input side |
-| `t_d` | 87.2 ns at 70 mV/us, 11.8 ns more for each halving of the slope |
-| largest width error against the transistors | 10.5 ns, at code 0 (the model is short) |
-
-The figures come from `signoff sim signoff/delaytrim.toml model --corner tt` on the sources of commit e7ca366 (extracted DAC). The model is short at every code, by 10.5 ns at code 0 and 1.3 ns at code 15.
-
-## Search logic
-
-| Figure | Value | Run |
-|---|---|---|
-| failed checks of the search testbench | 0 of 803 | rtl bench |
-| X or Z outputs after reset | 0 | rtl bench |
-| route violations, setup and hold slack | 0, 5.245 ns, 0.231 ns | stock flow, slow and fast Liberty with a 5% derate |
-| supply current of the routed cells at 0.8 V | 4.6 nA at tt, 4.4 nA at slow | `make search_cells` |
-| CODE delay after the PHASE rise at 0.8 V | 66 ns at tt, 717 ns at slow | `make search_cells` |
-
-The flow and cell figures come from `make search_cells` on the sources of commit bb27fd3, and the testbench figures from the whole run that the README's results cite. `doc/flow.md` gives the flow's settings.
+At 60 mV the zero crossing lies between codes 0 and 1 at every corner, and the search walks down from code 8 and dithers between them from cycle 9 or 10. At 150 mV it dithers between 8 and 9 from the first cycle (7 and 8 at slow). The largest turn-off current once settled is 0.85 mA at tt, 0.95 mA at slow and 1.08 mA at fast, against 2.0 mA. At tt and fast READY is high before the first PHASE rise, which is the skipped edge, so code 7 already runs in cycle 2. At slow READY rises at 52 us, after that rise, so the skipped edge is the next one and code 8 runs twice.
 
 ## Reference start-up
 
 ![Reference start-up](img/reference_start.png)
 
-The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has mostly decayed. The first pulse after READY is within 1.2% of the width that the timer settles to at code 0 and within 1.03% at code 15 (first_pulse bench, extracted; the 1.03% at tt is over its 1% row and open). READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp, and a PHASE fall in that window starts no pulse at any corner (powerup bench). The loops of both beta-multiplier cores keep at least 8.9 dB of margin below unity gain (stability bench, slow).
+The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has mostly decayed. The first pulse after READY is within 1.45% of the width that the timer settles to at code 0 and within 1.17% at code 15 (first_pulse bench, extracted; the 1.17% at tt is over its 1% row and open, see `signoff/pending`). READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp, and a PHASE fall in that window starts no pulse at any corner (powerup bench). The loops of both beta-multiplier cores keep at least 8.9 dB of margin below unity gain (stability bench, slow).
 
 ## Supply current
 
@@ -111,7 +85,7 @@ The start-up circuit injects into both cores during the supply ramp and turns it
 | zcs_latch, pulse_control | under 0.01 uA |
 | zcs_search | 4.6 nA at tt, 4.4 nA at slow, routed cells from the kit's SPICE (`make search_cells`) |
 
-The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 6 us of every PHASE high for the storage as well as during the ramp. The total, 1.76 uA for the analog blocks plus the 0.05 uA estimate for the search logic, comes from the supply bench over whole 40 us cycles at code 15 (`signoff sim`, tt, 0.8 V, extracted).
+The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 5.5 us of every PHASE high at tt for the storage as well as during the ramp. The total, 1.931 uA for the analog blocks plus 4.6 nA for the search logic's routed cells, comes from the supply bench over whole 40 us cycles at code 15 (tt, 0.8 V, extracted).
 
 ## Layout
 
