@@ -51,7 +51,7 @@ Before design work began, the plan was read against the specification in indepen
      - A whole ``signoff run`` at the first plan's run times takes about 198 CPU-minutes, beyond 30 minutes on 8 cores.
      - breaks the CI aim
      - Benches save only the nodes they measure and take long steps with tight tolerances. The loop bench places breakpoints around each pulse end so that it can take long steps elsewhere. The dnl bench runs on a 6 us period rather than 5 us, so that mismatched widths at slow are not cut by PHASE.
-     - CI's wall time, printed by ``.ci/run``: 1496 s on 8 cores for the run recorded in the README (652 s for the first circuit). One run of the loop, dnl, trim and first_pulse benches now exceeds its CPU aim (pending).
+     - CI's wall time: about 33 minutes on 8 cores for the run recorded in the README (1684 s in the timer's spec group and 266 s in its planted faults; 652 s for the first circuit), over the 30-minute aim. One run of the loop, dnl, model, trim, first_pulse and flow benches exceeds its CPU aim (pending).
    * - 9
      - Slow corner, a reference core left in its zero-current state after the 10 us supply ramp. Its leakage is flat within 1% soon after the ramp, so a settling time alone passes a dead reference, while READY stays low and the timer makes no pulse.
      - blocks ref_startup in effect

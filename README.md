@@ -24,14 +24,14 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 1a679bf, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF OPEN. Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d89873a, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF FAIL, because one dnl sample gave no value (steps_positive, below). Later commits change only documents and the pending list, which now lists steps_positive. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
 | code15_after_trim | at most 6% | 4.15% | slow, 1.0 V | extracted DAC | met |
 | code0_after_trim | at most 10% | 1.02% | fast, 0.8 V | extracted DAC | met |
-| dnl | at most 0.5 LSB | STEPDNL | slow | extracted DAC | met |
-| steps_positive | at least 0 ns | STEPMIN | STEPWHERE | extracted DAC | STEPSTATUS |
+| dnl | at most 0.5 LSB | 0.0062 LSB | slow | extracted DAC | met |
+| steps_positive | at least 0 ns | 68.3 ns in 29 samples | slow, sample 26 | extracted DAC | pending: sample 15 gives a second pulse in one window and no value |
 | ref_startup | at most 100 us | 41.7 us | slow | schematic | met |
 | ref_stability | at least 6 dB | 8.89 dB | slow | schematic | met |
 | zcs_typical | at most 2.0 mA | 0.86 mA | tt, 150 mV | extracted DAC | met |
@@ -65,7 +65,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.931 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI spent CITIME in the timer's sign-off run on 8 cores against the 30-minute aim for the whole of CI, which is missed (pending). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU. The rows marked "before" were measured before the width and loop decks left KLU and the dnl bench took the tester's trim, and have not been measured since.
+CI spent 1684 s in the timer's spec group and 266 s in its planted faults on 8 cores, about 33 minutes in all, against the 30-minute aim for the whole of CI, which is missed (pending). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU. The rows marked "before" were measured before the width and loop decks left KLU and the dnl bench took the tester's trim, and have not been measured since.
 
 | Bench | CPU | Aim |
 |---|---|---|
