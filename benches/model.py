@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,9 +66,22 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # threshold and ramp blocks
+    # The block runs and the whole timer's pulse runs, two halves of the codes, run side by
+    # side, since the pulse runs take most of the bench's time.
     blocks = re.sub(r"\$ROOT\b", str(ROOT), with_models(ROOT / "benches/model_blocks.sp", header, netlist))
-    run, _ = spice(folder, "blocks", blocks)
+    comparator = with_models(ROOT / "benches/comparator.sp", header, netlist)
+    codes = list(model_fit.CODES)
+    halves = [codes[:8], codes[8:]]
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        block_run = pool.submit(spice, folder, "blocks", blocks)
+        comparator_run = pool.submit(spice, folder, "comparator", comparator)
+        width_runs = [pool.submit(pulse_run.widths_ns, folder, half, TRIM, header, netlist, ROOT,
+                                  name=f"widths_{half[0]:02d}_{half[-1]:02d}") for half in halves]
+        run, _ = block_run.result()
+        _, output = comparator_run.result()
+        transistor = [width for future in width_runs for width in future.result()]
+
+    # threshold and ramp blocks
     table = waves.read_table(run / "blocks.dat", ["vth", "ramp", "ready"])
     supply = float(os.environ["SIGNOFF_VDD"])
     start = model_fit.WINDOW_START_US * 1e-6
@@ -77,7 +91,6 @@ def main():
     slopes = model_fit.slopes(table)
 
     # comparator delay against slope
-    _, output = spice(folder, "comparator", with_models(ROOT / "benches/comparator.sp", header, netlist))
     delays = {slope: printed(output, f"td_ns_{name}") * 1e-9 for name, slope in COMPARATOR_SLOPES.items()}
 
     values = model_fit.parameters(vth, slopes, delays)
@@ -96,7 +109,6 @@ def main():
 
     # the model and the whole timer at every code
     model = model_widths(folder, values)
-    transistor = pulse_run.widths_ns(folder, list(model_fit.CODES), TRIM, header, netlist, ROOT, name="widths")
     errors = []
     for code in model_fit.CODES:
         errors.append(model[code] - transistor[code])
