@@ -1,7 +1,8 @@
 // Real-number model of the timer: the delay equation behind the pins that the search logic sees.
 // A PHASE fall that finds READY high starts a pulse whose width comes from the DAC's threshold,
-// the trimmed ramp's slope and the comparator's delay at that slope. Each current and unit is a
-// parameter, so that a die's mismatch can be set, and WIDTH holds the length of the last pulse.
+// the trimmed ramp's slope and the comparator's delay at that slope. Each current and unit starts
+// from a parameter and can be set for another die at run time, and WIDTH holds the length of the
+// last pulse.
 
 `timescale 1ns / 1ps
 
@@ -62,69 +63,31 @@ module zcs_timer_model #(
     output real        WIDTH
 );
 
+    // Die values
+    // A testbench may overwrite these between pulses, so that one compilation runs many dies.
+
+    real unit_currents [15] = '{
+        I_UNIT_0, I_UNIT_1, I_UNIT_2, I_UNIT_3, I_UNIT_4,
+        I_UNIT_5, I_UNIT_6, I_UNIT_7, I_UNIT_8, I_UNIT_9,
+        I_UNIT_10, I_UNIT_11, I_UNIT_12, I_UNIT_13, I_UNIT_14
+    };
+    real trim_inputs [15] = '{
+        TRIM_INPUT_0, TRIM_INPUT_1, TRIM_INPUT_2, TRIM_INPUT_3, TRIM_INPUT_4,
+        TRIM_INPUT_5, TRIM_INPUT_6, TRIM_INPUT_7, TRIM_INPUT_8, TRIM_INPUT_9,
+        TRIM_INPUT_10, TRIM_INPUT_11, TRIM_INPUT_12, TRIM_INPUT_13, TRIM_INPUT_14
+    };
+    real trim_outputs [15] = '{
+        TRIM_OUTPUT_0, TRIM_OUTPUT_1, TRIM_OUTPUT_2, TRIM_OUTPUT_3, TRIM_OUTPUT_4,
+        TRIM_OUTPUT_5, TRIM_OUTPUT_6, TRIM_OUTPUT_7, TRIM_OUTPUT_8, TRIM_OUTPUT_9,
+        TRIM_OUTPUT_10, TRIM_OUTPUT_11, TRIM_OUTPUT_12, TRIM_OUTPUT_13, TRIM_OUTPUT_14
+    };
+    real n0_current = I_N0;
+    real hp_current = I_H;
+    real offset_voltage = OFFSET;
+
     // Delay equation
     // With I_U/I_H = R_H/(4 R_X) from the two cores, threshold/slope below is the
     // architecture's C_R * R_H * (R_L/R_X) * k * f(TRIM) * (N0 + CODE).
-
-    function automatic real unit_current(input int index);
-        case (index)
-            0: return I_UNIT_0;
-            1: return I_UNIT_1;
-            2: return I_UNIT_2;
-            3: return I_UNIT_3;
-            4: return I_UNIT_4;
-            5: return I_UNIT_5;
-            6: return I_UNIT_6;
-            7: return I_UNIT_7;
-            8: return I_UNIT_8;
-            9: return I_UNIT_9;
-            10: return I_UNIT_10;
-            11: return I_UNIT_11;
-            12: return I_UNIT_12;
-            13: return I_UNIT_13;
-            default: return I_UNIT_14;
-        endcase
-    endfunction
-
-    function automatic real trim_input(input int index);
-        case (index)
-            0: return TRIM_INPUT_0;
-            1: return TRIM_INPUT_1;
-            2: return TRIM_INPUT_2;
-            3: return TRIM_INPUT_3;
-            4: return TRIM_INPUT_4;
-            5: return TRIM_INPUT_5;
-            6: return TRIM_INPUT_6;
-            7: return TRIM_INPUT_7;
-            8: return TRIM_INPUT_8;
-            9: return TRIM_INPUT_9;
-            10: return TRIM_INPUT_10;
-            11: return TRIM_INPUT_11;
-            12: return TRIM_INPUT_12;
-            13: return TRIM_INPUT_13;
-            default: return TRIM_INPUT_14;
-        endcase
-    endfunction
-
-    function automatic real trim_output(input int index);
-        case (index)
-            0: return TRIM_OUTPUT_0;
-            1: return TRIM_OUTPUT_1;
-            2: return TRIM_OUTPUT_2;
-            3: return TRIM_OUTPUT_3;
-            4: return TRIM_OUTPUT_4;
-            5: return TRIM_OUTPUT_5;
-            6: return TRIM_OUTPUT_6;
-            7: return TRIM_OUTPUT_7;
-            8: return TRIM_OUTPUT_8;
-            9: return TRIM_OUTPUT_9;
-            10: return TRIM_OUTPUT_10;
-            11: return TRIM_OUTPUT_11;
-            12: return TRIM_OUTPUT_12;
-            13: return TRIM_OUTPUT_13;
-            default: return TRIM_OUTPUT_14;
-        endcase
-    endfunction
 
     // Units 0, 1 to 2, 3 to 6 and 7 to 14 belong to bits 0 to 3, in the DAC and in the trim.
     function automatic int bit_of(input int index);
@@ -132,19 +95,19 @@ module zcs_timer_model #(
     endfunction
 
     function automatic real threshold(input logic [3:0] code);
-        real current = I_N0;
+        real current = n0_current;
         for (int index = 0; index < 15; index++)
-            if (code[bit_of(index)]) current += unit_current(index);
-        return R_L * current + OFFSET;
+            if (code[bit_of(index)]) current += unit_currents[index];
+        return R_L * current + offset_voltage;
     endfunction
 
     function automatic real ramp_current(input logic [3:0] trim);
         real inputs = INPUT_UNITS;
         real outputs = OUTPUT_UNITS;
         for (int index = 0; index < 15; index++)
-            if (trim[bit_of(index)]) inputs += trim_input(index);
-            else outputs += trim_output(index);
-        return I_H * MIRROR_GAIN * outputs / inputs;
+            if (trim[bit_of(index)]) inputs += trim_inputs[index];
+            else outputs += trim_outputs[index];
+        return hp_current * MIRROR_GAIN * outputs / inputs;
     endfunction
 
     function automatic real slope(input logic [3:0] trim);
