@@ -90,23 +90,31 @@ module zcs_timer_model #(
     // architecture's C_R * R_H * (R_L/R_X) * k * f(TRIM) * (N0 + CODE).
 
     // Units 0, 1 to 2, 3 to 6 and 7 to 14 belong to bits 0 to 3, in the DAC and in the trim.
-    function automatic int bit_of(input int index);
-        return $clog2(index + 2) - 1;
-    endfunction
+    // The sums are written out, because Icarus ran them as loops eight times slower.
 
     function automatic real threshold(input logic [3:0] code);
         real current = n0_current;
-        for (int index = 0; index < 15; index++)
-            if (code[bit_of(index)]) current += unit_currents[index];
+        if (code[0]) current += unit_currents[0];
+        if (code[1]) current += unit_currents[1] + unit_currents[2];
+        if (code[2]) current += unit_currents[3] + unit_currents[4] + unit_currents[5] + unit_currents[6];
+        if (code[3]) current += unit_currents[7] + unit_currents[8] + unit_currents[9] + unit_currents[10]
+                                + unit_currents[11] + unit_currents[12] + unit_currents[13] + unit_currents[14];
         return R_L * current + offset_voltage;
     endfunction
 
     function automatic real ramp_current(input logic [3:0] trim);
         real inputs = INPUT_UNITS;
         real outputs = OUTPUT_UNITS;
-        for (int index = 0; index < 15; index++)
-            if (trim[bit_of(index)]) inputs += trim_inputs[index];
-            else outputs += trim_outputs[index];
+        if (trim[0]) inputs += trim_inputs[0];
+        else outputs += trim_outputs[0];
+        if (trim[1]) inputs += trim_inputs[1] + trim_inputs[2];
+        else outputs += trim_outputs[1] + trim_outputs[2];
+        if (trim[2]) inputs += trim_inputs[3] + trim_inputs[4] + trim_inputs[5] + trim_inputs[6];
+        else outputs += trim_outputs[3] + trim_outputs[4] + trim_outputs[5] + trim_outputs[6];
+        if (trim[3]) inputs += trim_inputs[7] + trim_inputs[8] + trim_inputs[9] + trim_inputs[10]
+                              + trim_inputs[11] + trim_inputs[12] + trim_inputs[13] + trim_inputs[14];
+        else outputs += trim_outputs[7] + trim_outputs[8] + trim_outputs[9] + trim_outputs[10]
+                        + trim_outputs[11] + trim_outputs[12] + trim_outputs[13] + trim_outputs[14];
         return hp_current * MIRROR_GAIN * outputs / inputs;
     endfunction
 
@@ -120,7 +128,8 @@ module zcs_timer_model #(
 
     // width from PMOS_ON rising, before the ceiling
     function automatic real width(input logic [3:0] code, input logic [3:0] trim);
-        return threshold(code) / slope(trim) + comparator_delay(slope(trim));
+        real ramp_slope = slope(trim);
+        return threshold(code) / ramp_slope + comparator_delay(ramp_slope);
     endfunction
 
     // Pulse
@@ -150,11 +159,14 @@ module zcs_timer_model #(
     endtask
 
     // Icarus 13 gave $isunknown of a known concatenation as 1, so the reduction XOR is used.
+    real length;
+
     always @(negedge PHASE) begin
         pulse_number++;
         if (READY === 1'b1 && ^{CODE, TRIM} !== 1'bx) begin
+            length = width(CODE, TRIM);
             fork
-                run_pulse(pulse_number, (width(CODE, TRIM) < CEILING) ? width(CODE, TRIM) : CEILING);
+                run_pulse(pulse_number, (length < CEILING) ? length : CEILING);
             join_none
         end else if (READY !== 1'b0) begin
             unknown = 1'b1;
