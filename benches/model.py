@@ -2,7 +2,6 @@
 """The real-number model against the transistor widths: its parameters fitted from this run's block runs."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -10,38 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from delaytrim import model_fit, pulse_run, waves  # noqa: E402
+from delaytrim import blocks, model_fit, pulse_run, waves  # noqa: E402
 
 TRIM = 7
-COMPARATOR_SLOPES = {"35": 35e3, "70": 70e3, "140": 140e3}
-
-
-def with_models(deck, header, netlist):
-    """A deck of benches/ with this corner's models and cells after its title line."""
-    title, body = deck.read_text().split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
-
-
-def spice(folder, name, text):
-    """Runs one deck in its own folder and returns its output."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    (run / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise waves.MeasureError(f"ngspice failed in {run}, see run.log")
-    return run, done.stdout
-
-
-def printed(output, name):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", output, re.M)
-    if len(found) != 1:
-        raise waves.MeasureError(f"{name} is printed {len(found)} times")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise waves.MeasureError(f"{name} is not a number: {found[0]}") from None
 
 
 def model_widths(folder, values):
@@ -58,27 +28,16 @@ def model_widths(folder, values):
     (run / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise waves.MeasureError(f"vvp failed in {run}, see run.log")
-    return [printed(done.stdout, f"model_width_ns_{code:02d}") for code in model_fit.CODES]
+    return [blocks.printed(done.stdout, f"model_width_ns_{code:02d}") for code in model_fit.CODES]
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # threshold and ramp blocks
-    blocks = re.sub(r"\$ROOT\b", str(ROOT), with_models(ROOT / "benches/model_blocks.sp", header, netlist))
-    run, _ = spice(folder, "blocks", blocks)
-    table = waves.read_table(run / "blocks.dat", ["vth", "ramp", "ready"])
+    # threshold, ramp and comparator blocks
     supply = float(os.environ["SIGNOFF_VDD"])
-    start = model_fit.WINDOW_START_US * 1e-6
-    if waves.value_at(table["time"], table["ready"], start)[0] < supply / 2:
-        raise waves.MeasureError("READY is still low at the first window")
-    vth = model_fit.thresholds(table)
-    slopes = model_fit.slopes(table)
-
-    # comparator delay against slope
-    _, output = spice(folder, "comparator", with_models(ROOT / "benches/comparator.sp", header, netlist))
-    delays = {slope: printed(output, f"td_ns_{name}") * 1e-9 for name, slope in COMPARATOR_SLOPES.items()}
+    vth, slopes, delays = blocks.fit_runs(folder, header, netlist, ROOT, supply)
 
     values = model_fit.parameters(vth, slopes, delays)
     n0, units, dac_residual = model_fit.fit_dac(vth)
