@@ -91,7 +91,7 @@ def main():
     print(f"sigma_offset_mv = {sigmas['SIGMA_OFFSET'] * 1e3:.4f}")
     print(f"sigma_scale_pct = {sigmas['SIGMA_SCALE'] * 100:.3f}")
 
-    tester_values = nominal(folder, header, netlist, 0.9, blocks.tester_conditions(), "tester_")
+    tester_values = nominal(folder, header, netlist, blocks.TESTER_VDD, blocks.tester_conditions(), "tester_")
     corner_values = nominal(folder, header, netlist, supply, [], "corner_")
     print(f"td_ns_at_70_tester = {tester_values['TD_REFERENCE'] * 1e9:.3f}")
     print(f"td_ns_at_70_corner = {corner_values['TD_REFERENCE'] * 1e9:.3f}")

@@ -11,10 +11,13 @@ COMPARATOR_SLOPES = {"35": 35e3, "70": 70e3, "140": 140e3}
 # Placed after the corner's header, this turns the kit's mismatch off for a nominal die.
 MISMATCH_OFF = ".param MC_MM_SWITCH=0"
 
+TESTER_TEMP = 27
+TESTER_VDD = 0.9
 
-def tester_conditions(temp=27, vdd=0.9):
+
+def tester_conditions():
     """Lines that move a deck from its corner to the tester's temperature and supply."""
-    return [f".temp {temp}", f".param vdd={vdd}"]
+    return [f".temp {TESTER_TEMP}", f".param vdd={TESTER_VDD}"]
 
 
 def deck_text(deck, header, netlist, root, extra=()):

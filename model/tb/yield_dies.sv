@@ -1,8 +1,4 @@
-// Model dies of the yield bench. Each die draws its mismatch from the sigmas of the run's block
-// runs (sigmas.svh), and the same draws go to a model fitted at the tester's conditions and one
-// fitted at the corner (tester_fit.svh, corner_fit.svh). Without +trims the dies are pulsed at the
-// tester's TRIM, codes 0 and 15. With +trims=FILE each die is pulsed at the corner at every code
-// with the TRIM that the file gives it, one line a die, where -1 skips a rejected die.
+// Model dies of the yield bench, pulsed at the tester's conditions or at the corner
 
 `timescale 1ns / 1ps
 
@@ -139,6 +135,9 @@ module yield_dies;
     string line;
 
     initial begin
+        // Without +trims the dies run at the tester's TRIM, codes 0 and 15. With +trims=FILE they
+        // run at the corner at every code with the TRIM from the file, one line a die, and -1
+        // skips a rejected die. Both models get the same draws either way.
         #1;
         if ($value$plusargs("trims=%s", trims_file)) begin
             trims = $fopen(trims_file, "r");
