@@ -120,8 +120,9 @@ XMinjx gate_px start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=
 XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The ramp mirror's gate on IH_RAMP holds about 5 pF, which the sink alone slewed down from VDD
 * for about 25 us, so the first pulse after READY ran long. This injector pulls it below its level
-* while start is high, and the diode brings it back within a few us of start falling.
-XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* while start is high, and the diode brings it back within a few us of start falling. At L = 2 um
+* and more it also delayed READY at slow (52.3 us against 51.9 us without it, 54.1 us at 8 um).
+XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READY window
 * I_X is copied from the NMOS side, where the outputs are, into mirror_x, since the PMOS sides
