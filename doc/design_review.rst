@@ -120,7 +120,7 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
    * - R5
      - Power-up. (a) The first pulses after READY are long while the DAC's bias settles. (b) A PHASE fall inside the early-ramp READY glitch. (c) IB_CMP is not metered.
      - costs accuracy and reliability
-     - (a) A weaker xhp injector and a skewed inverter on the settling delay, so READY waits out the xhp core's tail. (b) The powerup bench pulls PHASE low inside the glitch and fails on any pulse there. (c) The startup bench holds IB_CMP to the same band and settling.
+     - (a) A weaker xhp injector and a skewed inverter on the settling delay, so READY waits out the xhp core's tail, and an injector that pulls the ramp mirror's gate down during the supply ramp. (b) The powerup bench pulls PHASE low inside the glitch and fails on any pulse there. (c) The startup bench holds IB_CMP to the same band and settling.
      - ``first_pulse`` bench (first_pulse_code0, first_pulse_code15), ``powerup`` bench (powerup_ramp_pulses, powerup_glitch_covered), ``startup`` bench.
    * - R6
      - A checkout under a path with capital letters: ngspice lowercases the d_cosim path, and the loop runs with dead logic.

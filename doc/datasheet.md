@@ -72,7 +72,7 @@ At 60 mV the zero crossing lies between codes 0 and 1 at every corner, and the s
 
 ![Reference start-up](img/reference_start.png)
 
-The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has mostly decayed. The first pulse after READY is within 1.45% of the width that the timer settles to at code 0 and within 1.17% at code 15 (first_pulse bench, extracted; the 1.17% at tt is over its 1% row and open, see `signoff/pending`). READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp, and a PHASE fall in that window starts no pulse at any corner (powerup bench). The loops of both beta-multiplier cores keep at least 8.9 dB of margin below unity gain (stability bench, slow).
+The start-up circuit injects into both cores during the supply ramp and turns itself off once both cores carry current. It also pulls the ramp mirror's gate below its level, since the hp core's current alone took about 30 us to slew that gate of about 5 pF down from VDD. READY rises after both cores have settled and a further delay timed by the hp core, 30 to 51 us after the supply starts. By then the xhp core's start-up overshoot has mostly decayed. The first pulse after READY is within 0.59% of the width that the timer settles to at code 0 and within 0.49% at code 15 (first_pulse bench at tt, slow and fast, extracted DAC, commit c7983ad). READY follows the start-up transient to about 0.26 V while VDD is still near 0.34 V, early in the supply ramp, and a PHASE fall in that window starts no pulse at any corner (powerup bench). The loops of both beta-multiplier cores keep at least 8.9 dB of margin below unity gain (stability bench, slow).
 
 ## Supply current
 
