@@ -119,7 +119,7 @@ XMstackh stack gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 XMinjx gate_px start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The ramp mirror's gate on IH_RAMP holds about 5 pF, which the sink alone slewed down from VDD
-* for about 25 us, so the first pulse after READY ran long. This injector pulls it below its level
+* for about 30 us, so the first pulse after READY ran long. This injector pulls it below its level
 * while start is high, and the diode brings it back within a few us of start falling. At L = 2 um
 * and more it also delayed READY at slow (52.3 us against 51.9 us without it, 54.1 us at 8 um).
 XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
