@@ -93,7 +93,11 @@ The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writ
 
 ## Model and search logic
 
-`model/zcs_timer_model.sv` is a real-number model of the timer behind the pins that the search logic sees. It computes each width from the delay equation, with one parameter for every DAC unit, every trim unit of the ramp mirror, the `N0` current, the comparator's residual offset and `t_d` against the ramp slope. The model bench fits those parameters from this run's block runs at the corner (the reference, DAC, ramp and comparator as the timer joins them, with RUN and PHASE from bench sources, and the comparator bench), runs the model at all 16 codes and compares it with the whole timer's widths on the extracted DAC. The model leaves out pulse_control's delays, the comparator's bias from the reference (the comparator bench feeds it an ideal 100 nA), the offset storage and its timer, everything that happens before READY, and the supply and temperature as inputs, since each fit holds at its own corner. The fixed values `C_R`, `R_L` and the mirror gain only scale products that the fit sets, and the model's mismatch parameters are not yet taken from block runs, so the yield bench is not built.
+`model/zcs_timer_model.sv` is a real-number model of the timer behind the pins that the search logic sees. It computes each width from the delay equation, with a value for every DAC unit, every trim unit of the ramp mirror, the `N0` current, `I_H`, the comparator's residual offset and `t_d` against the ramp slope. Each value starts from a parameter and can be set by a testbench between pulses, so one compiled model runs any number of dies. The model bench fits the nominal values from this run's block runs at the corner (the reference, DAC, ramp and comparator as the timer joins them, with RUN and PHASE from bench sources, and the comparator bench), runs the model at all 16 codes and compares it with the whole timer's widths on the extracted DAC.
+
+The yield bench takes the mismatch from copies of each block in one mismatch run: 8 DACs (unit, `N0` and gain sigma), 12 ramp mirrors swept over TRIM (trim input and output units and the fixed units' gain), 8 comparators that store their offset and then trip on a ramp, and 12 references (`I_X/I_H`, the scale that the trim must absorb). It fits the nominal model at the corner and at the tester's 27 C and 0.9 V, draws 10,000 dies from a fixed seed, trims each by the production procedure on its tester widths at TRIM 3, and counts a die good when codes 0 and 15 at the corner are within the trim rows' limits and every step is positive. A rejected die counts as lost.
+
+The model leaves out pulse_control's delays, the spread of the comparator's bias from the reference and of its delay (only the stored offset is drawn), the ceiling's mismatch, the width jitter, the offset storage's timer, everything that happens before READY, and the supply and temperature as inputs, since each fit holds at its own conditions. A die keeps the same relative mismatch at the tester's conditions and at the corner, the block copies run from ideal bias currents, each group is drawn independently, and `C_R` and the tester are taken as exact. Each sigma comes from 8 or 12 copies, so it is known to about 20 to 27%, and the model's own error against the transistors (model_agreement) is not added. The fixed values `C_R`, `R_L` and the mirror gain only scale products that the fit sets.
 
 zcs_search steps CODE at each PHASE rise only when the PHASE fall before it found READY high, since pulse_control starts no pulse otherwise and EARLY would be stale, and the skipped first edge after reset waits for READY too. Its self-checking testbench drives the model and a behavioural inductor, checks the code trajectory against values computed in the testbench (reset to 8, the skipped edge, one step a cycle, saturation, settling within 16 cycles from 60 to 180 mV, and READY low for five cycles with EARLY high), and the reset test releases RST_N at eleven points of the PHASE cycle and looks for X or Z on CODE. The stock flow takes it through sky130_fd_sc_hd at the kit's slow and fast Liberty corners with a 5% derate, and `make search_cells` simulates the routed cells from the kit's SPICE at 0.8 V, where the kit has no Liberty (`doc/flow.md`).
 
