@@ -16,7 +16,7 @@ XMinjr in iref, an NMOS of 0.42/1 um on the start node like the cores' own injec
 | reference settling, ref_startup (32.4, 41.7, 27.9 us before) | 29.8 us | 41.1 us | 27.5 us |
 | storage timer trip after PHASE rises, trimmed die (TRIM 7, 2, 13) | 9.47 to 9.51 us | 11.19 to 11.41 us | 8.08 to 8.43 us |
 
-The first two rows come from `signoff sim signoff/delaytrim.toml first_pulse --corner C`, the third from the same runs, and the fourth from `signoff sim signoff/delaytrim.toml startup --corner C`. The trip is the rise of the comparator's store signal after each PHASE rise, in both PHASE highs of the trim testbench's pulse runs on the trimmed die at 0.8 and 1.0 V (`signoff sim signoff/delaytrim.toml trim --corner C`, with PHASE and `xtimer.xcmp.store` saved in a copy of each run's deck). The trip has at least 3.6 us of margin before PHASE falls at 15 us. The trim rows at the three corners, ref_startup and the four powerup rows at tt stay met.
+The first two rows come from `signoff sim signoff/delaytrim.toml first_pulse --corner C`, the third from the same runs, and the fourth from `signoff sim signoff/delaytrim.toml startup --corner C`. The trip is the rise of the comparator's store signal after each PHASE rise, in both PHASE highs of the trim testbench's pulse runs on the trimmed die at 0.8 and 1.0 V (`signoff sim signoff/delaytrim.toml trim --corner C`, with PHASE and `xtimer.xcmp.store` saved in a copy of each run's deck). The trip has at least 3.6 us of margin before PHASE falls at 15 us. The trim rows, ref_startup and ref_stability at the three corners and the four powerup rows at tt stay met. The loop testbench, whose first PHASE fall at 55 us is the nearest to READY at slow, settles within 9, 8 and 8 cycles at slow, tt and fast, and the largest turn-off current is 0.95, 0.87 and 1.08 mA (`signoff sim signoff/delaytrim.toml loop --corner C`, both TEG voltages).
 
 ## What is left
 
