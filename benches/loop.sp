@@ -68,8 +68,11 @@ xguard xtimer.ramp xtimer.vth xtimer.stop xtimer.ceil xtimer.stop pgate phase re
 * against reltol 2e-3. KLU is left out: at slow and 60 mV it took one step
 * into a false solution in which a segment of R_L sat at -30 kV, the kit's
 * voltage coefficient made that segment's resistance negative, and VTH and VDD
-* were held up for the rest of the run.
-.option reltol=3e-3
+* were held up for the rest of the run. Gear, as in the width decks: with the
+* trapezoidal rule, one 12 ns step at slow, 120 ns into a pulse, reset
+* pulse_control's latch while the comparator's hold fell and no reset input
+* moved.
+.option reltol=3e-3 method=gear
 
 .save i(Lmain) v(pgate) v(phase) v(supply) v(xtimer.vth) v(code0) v(code1) v(code2) v(code3)
 

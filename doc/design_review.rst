@@ -101,7 +101,7 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
      - The width benches' solver tolerances moved single widths by up to 77 ns at ff, 0 C and 1.0 V (DNL 0.34 LSB against 0.006).
      - blocks every width row in effect
      - One breakpoint guard for the width benches and the loop, around each pulse start and end and while STOP is high.
-     - ``make convergence``: every width within 1.2 ns of a fixed 0.5 ns step at ff, 0 C, 1.0 V and at slow, on the design before the offset storage (convergence record). On the final design the trim bench's pulse runs agree within 0.3 ns, and the 16-code dnl comparison is open (``convergence_final``).
+     - ``make convergence``: the pulse run behind the width benches, 16 codes as CI runs it, within 1.10 ns of a fixed 0.5 ns step at every code at ff, 0 C, 1.0 V and at slow (convergence record, commit 92a1e28).
    * - R2
      - The comparator keeps its full offset, 6.9 mV sigma at slow, about 99 ns at code 0.
      - blocks the product on silicon
@@ -127,6 +127,21 @@ The changed plan (offset storage, a ceiling that tracks the ramp, READY gating, 
      - breaks the loop bench
      - The compiled search is copied into the run folder and named there without a folder.
      - One loop run at tt and 60 mV from a checkout under ``/tmp/ZCS_Caps/Timer_Check``: settled in 8 cycles, 0.85 mA at turn-off.
+   * - R7
+     - Sample 15 of the 30-sample dnl run at slow (CI run on 09af057): a second pulse of 1.2 us, 0.84 us after the code-15 pulse had ended. With every input of pulse_control's latch at its rail, one 14 ns solver step after a 100 ns step set it again. The only slow node then was the storage timer's detector, whose reset on the 5 nA tail took 3.3 us into PHASE low.
+     - blocks steps_positive
+     - AZ low clears the detector through a small NMOS, so its edge falls 14 ns after PHASE, inside the guard's fine window. The same deck with a 20 ns largest step had shown one pulse per window, so the flip was the solver's.
+     - ``dnl`` bench with 30 samples at slow (steps_positive): one pulse per window in every sample, least step 67.9 ns (on f3b02e0). Failure note on the second pulse in the width testbenches.
+   * - R8
+     - The model's yield at 0.8 V with mismatch from block copies: at slow a few of 10,000 dies have a step below zero or miss a trim row, and up to 226 end at TRIM 0 or 15.
+     - costs yield (stretch row)
+     - None. The yield stays above 99.9%, and the figures name the dies' weak points: the DAC unit (about 6% sigma) for the steps, and the scale I_X/I_H (about 3% at slow) for the trim range, both listed as dac_mismatch and scale_mismatch.
+     - ``yield`` bench at every corner, two samples each (yield stretch row).
+   * - R9
+     - The loop at slow and 60 mV (CI run on 92a1e28): two pulses ended 105 ns after their start with +4.1 mA in the inductor, so the search stepped up twice and settled in 13 cycles. One 12 ns trapezoidal step reset pulse_control's latch while the comparator's hold fell and no reset input moved.
+     - costs search_settle margin
+     - The loop deck uses Gear, as the width decks do.
+     - ``loop`` bench at every corner (search_settle): 9 cycles at slow and 60 mV (``signoff sim`` on the change). Failure note on the loop pulses ended after 105 ns.
 
 Review of the changed plan
 --------------------------
