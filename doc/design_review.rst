@@ -161,7 +161,7 @@ The offset storage, the ceiling, the READY change and the DAC's composites were 
      - A trimmed die at ff and 70 C. The ceiling's level came from ramp-mirror units, whose current falls as 1/(40 + TRIM), so the ceiling did not follow the width through the trim, and its 4/1 um pair had about 9 mV of offset sigma. At -3.29 sigma the ceiling came to about 2.5 us against a code-15 end of 2.55 us, and at ss, 0 C, TRIM 1 it reached 6.3 us at +3.29 sigma.
      - costs margin and reliability
      - The ceiling has its own bias, a quarter copy of I_H from iref, so its level is I_H times R and follows the trim as the ramp does. The pair is 8/2 um (about 4 mV sigma) on a 24/4 um load, and the detector stays biased.
-     - ``ceiling`` bench at every corner and ``make crossings``. The reviewer's case with 30 samples on a trimmed die at ff, 70 C has not been run and is listed as ``ceiling_mismatch``.
+     - ``ceiling`` bench at every corner and ``make crossings``. The reviewer's case, 30 samples at fast on a copy of the ceiling deck at TRIM 13, the trimmed fast die's code (``signoff sim ... ceiling --corner fast --samples 30`` on d16a804's cells): 3.68 to 4.20 us, 106 ns sigma, so 3.64 us at -3.29 sigma against a code-15 width of 2.57 us (dnl bench at fast). At TRIM 7 the same run gives 3.17 to 3.58 us, 83 ns sigma.
    * - C2
      - Switching the ceiling's level and tail branches with RUN stepped their drains and kicked the ramp mirror's gate by 1.65 mV at tt, so code 0 ended up to 10 ns early.
      - costs margin (most of the code-0 budget's spare)

@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d89873a, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` ended in SIGNOFF PASS and `signoff run signoff/delaytrim.toml` in SIGNOFF FAIL, because one dnl sample gave no value (steps_positive, below). Later commits change only documents and the pending list, which now lists steps_positive. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d16a804, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS. Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a
 | steps_positive | at least 0 ns | 73.0 ns in 30 samples | slow, sample 14 | extracted DAC | met |
 | ref_startup | at most 100 us | 41.1 us | slow | schematic | met |
 | ref_stability | at least 6 dB | 8.89 dB | slow | schematic | met |
-| zcs_typical | at most 2.0 mA | ZCS_TYPICAL | tt, 150 mV | extracted DAC | met |
-| search_settle | at most 16 cycles | SEARCH_SETTLE | slow, 60 mV | extracted DAC | met |
-| zcs_current | at most 2.0 mA | ZCS_CURRENT | ZCS_WHERE | extracted DAC | met |
+| zcs_typical | at most 2.0 mA | 0.86 mA | tt, 150 mV | extracted DAC | met |
+| search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | extracted DAC | met |
+| zcs_current | at most 2.0 mA | 1.08 mA | fast, 150 mV | extracted DAC | met |
 | supply_current | at most 2.0 uA | 1.93 uA | tt, 0.8 V | extracted DAC | met, with the search logic's cells from their own run |
 | model_agreement | at most 40 ns | 10.5 ns | tt | extracted DAC | met |
 | yield (stretch) | at least 99.9% | 100% in both samples | tt, 0.8 V, 10,000 model dies a sample | model, sigmas from the extracted DAC's and the other blocks' copies | met |
@@ -63,27 +63,28 @@ The project's own rows, one for each design-review case that no locked row sees:
 | first_pulse_code15 | at most 1% | 0.28, 0.29, 0.49% | extracted DAC | met |
 | vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0045, 0.0053, 0.0029 LSB | extracted | met |
 
-The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.931 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.929 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI spent 1684 s in the timer's spec group and 266 s in its planted faults on 8 cores, about 33 minutes in all, against the 30-minute aim for the whole of CI, which is missed (pending). A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` while other runs shared the 8 cores, took this much CPU. The rows marked "before" were measured before the width and loop decks left KLU and the dnl bench took the tester's trim, and have not been measured since.
+CI took 1476 s in all (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The light benches were measured on earlier commits and have not been measured since.
 
 | Bench | CPU | Aim |
 |---|---|---|
-| loop (tester trim, then 20 cycles at 60 mV) | 417 to 469 s, before | 240 s, missed |
-| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 261 s | 60 s, missed |
-| model (block runs, comparator bench, 16 pulses, the model in Icarus) | 262 s | 60 s, missed |
-| first_pulse (both codes) | 189 s, before | 60 s, missed |
-| trim (tester step, then two supplies) | 105 to 116 s, before | 60 s, missed |
+| loop (tester trim, then 20 cycles at 60 mV) | 390 s | 240 s, missed |
+| yield (block copies, nominal fits at two conditions, 10,000 model dies), one sample | 203 s | 60 s, missed |
+| model (block runs and the comparator bench beside two half pulse runs of 8 codes, the model in Icarus) | 337 s, 252 s of wall time | 60 s, missed |
+| first_pulse (both codes) | 187 s | 60 s, missed |
+| trim (tester step, then two supplies) | 176 s | 60 s, missed |
+| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 173 s | 60 s, missed |
 | flow (stock OpenROAD flow on zcs_search) | about 120 s of wall time on one core | 60 s, missed |
-| ceiling | 40 to 50 s | 60 s |
-| powerup | 46 s | 60 s |
-| comparator | 27 to 37 s | 60 s |
-| startup | 16 to 18 s | 60 s |
-| stability | 8 s | 60 s |
-| offset (one sample) | 4 s | 60 s |
-| storage_loop | 2 s | 60 s |
+| ceiling | 40 s | 60 s |
+| powerup | 46 s, earlier | 60 s |
+| comparator | 27 to 37 s, earlier | 60 s |
+| startup | 16 to 18 s, earlier | 60 s |
+| stability | 8 s, earlier | 60 s |
+| offset (one sample) | 4 s, earlier | 60 s |
+| storage_loop | 2 s, earlier | 60 s |
 
-The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first.
+The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`), which took 18% off a width run at the same widths.
 
 ## What is drawn
 

@@ -34,29 +34,29 @@ The deterministic terms are measured: the trim bench gives the worst error over 
 |---|---|---|---|
 | deterministic, worst corner and supply | 1.0% (5 ns) | 4.1% | trim bench at tt, slow, fast |
 | `N0` cell, sigma | 8.0 ns | 8.0 ns | `benches/scale_blocks.sp`, 30 samples at slow |
-| comparator residual offset, sigma | 4.6 ns (0.29 mV at 16 ns/mV) | 4.6 ns | comparator_offset row, 30 samples at slow |
+| comparator residual offset, sigma | 5.8 ns (0.36 mV at 16 ns/mV) | 5.8 ns | comparator_offset row, 30 samples at slow |
 | jitter, sigma | 5.2 ns | 7.2 ns | noise bench at slow with TRIM 3, an estimate (`doc/noise.md`) |
-| random at 3.29 sigma | 35 ns | 39 ns (1.5%) | |
-| total | 40 ns against 50 ns | 5.6% against 6% | |
+| random at 3.29 sigma | 37 ns | 40 ns (1.6%) | |
+| total | 42 ns against 50 ns | 5.7% against 6% | |
 
 The mismatch record measures the same thing directly on 30 trimmed dies at slow (`make mismatch`, extracted): code 0 comes out at 509 ns mean with 11.5 ns sigma, since the units' mismatch at code 15 also moves the trim, and its worst sample is 9.0% long, inside the 10% limit.
 
 The supply line of the first budget (0.5%) is not met: the ramp mirror's gain rises 1.4% from 0.8 to 1.0 V, and the trimmed width moves 0.8 to 1.3% over the supply range. It is inside the measured deterministic figure above.
 
-The scale mismatch is not yet within range. At slow the width's scale has about 6.8% sigma (I_X/I_H 6.4%, the DAC's gain 2.0%, the ramp mirror 1.0%), while the corners leave about 4% of trim range at each end. The mismatch record (`make mismatch`) gives the trimmed widths and the TRIM histogram over 30 samples at slow.
+The scale mismatch must fit the trim range that the corners leave, about 4% at each end. At slow the reference's I_X/I_H has 2.3% sigma since its output sinks became replicas of each core's K-unit side (`verify/scale_shares.py`, 30 samples), and the yield bench's twelve reference copies gave 3.0 and 3.1% at slow (commit bc75244). The mismatch record (`make mismatch`, made before that change, when I_X/I_H had 6.4%) gives the trimmed widths and the TRIM histogram over 30 samples at slow, and the yield bench below counts the dies that end outside the range.
 
 ## Offset storage
 
-The comparator's first stage is a PMOS pair folded into NMOS sinks, with a PMOS mirror load, and a second stage that is a PMOS common-source device. Its own offset (6.9 mV sigma at slow in the first circuit, 9.1 mV in the present one without storage) is stored in every NMOS phase.
+The comparator's first stage is a PMOS pair folded into NMOS sinks, with a PMOS mirror load, and a second stage that is a PMOS common-source device. Its own offset (6.9 mV sigma at slow in the first circuit, 12.6 mV in the present one without storage) is stored in every NMOS phase.
 
 A timer inside the comparator raises the burst bias once a 19.3 um square MIM capacitor, charged from each PHASE rise by a copy of four of the ramp mirror's output units (about 10 nA), passes the built-in offset of an unbalanced PMOS pair, about 0.1 V. The trim holds the ramp current in proportion to `C_R`, so the timer follows the trimmed die rather than C times R. It trips 9.5 us after PHASE rises at tt with TRIM 7, 11.4 us at slow with TRIM 2 and 8.1 us at fast with TRIM 13 (pulse runs of 140 us on the loop testbench's deck with the cells of commit 7d98b47, extracted). The first two timers, on a copy of the comparator's own bias, tripped 13.5 us or more into PHASE high at slow and left some dies too little storage (see the failure notes). From then until PHASE falls the pair's INP gate sits on VTH, the mirror's output device is a diode onto a 1 pF store that couples its gate to the mirror's diode, and the second stage stores its trip point on a 200 fF coupling capacitor. Storage ends at the PHASE fall, and a hold, timed by the same RC as the break-before-make delay with twice its capacitor, keeps the burst on until RUN takes over. The offset is therefore stored at the bias and the common mode of the decision.
 
 | Figure | Value | Run |
 |---|---|---|
-| trip error sigma after storage | 0.24 mV at slow | comparator_offset, 30 samples, schematic |
-| trip error sigma without storage | 9.1 mV at slow | comparator_offset_unstored, 30 samples, schematic |
+| trip error sigma after storage | 0.36 mV at slow | comparator_offset, 30 samples, schematic |
+| trip error sigma without storage | 12.6 mV at slow | comparator_offset_unstored, 30 samples, schematic |
 | phase margin of the storage loops | 99.8, 99.0, 106.0 deg | storage_loop, tt, slow, fast, schematic |
-| `t_d` at 70 mV/us, VTH = 0.1 V | 87.3, 77.3, 98.2 ns | comparator bench, tt, slow, fast, schematic |
+| `t_d` at 70 mV/us, VTH = 0.1 V | 87.4, 77.5, 98.2 ns | comparator bench, tt, slow, fast, schematic |
 
 ## Ramp ceiling
 
@@ -85,7 +85,27 @@ The start-up circuit injects into both cores during the supply ramp and turns it
 | zcs_latch, pulse_control | under 0.01 uA |
 | zcs_search | 4.6 nA at tt, 4.4 nA at slow, routed cells from the kit's SPICE (`make search_cells`) |
 
-The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 5.5 us of every PHASE high at tt for the storage as well as during the ramp. The total, 1.931 uA for the analog blocks plus 4.6 nA for the search logic's routed cells, comes from the supply bench over whole 40 us cycles at code 15 (tt, 0.8 V, extracted).
+The iref figure comes from the startup bench and the comparator's from the comparator bench (both at 0.9 V). The dac, ramp, zcs_latch and pulse_control figures come from block runs with bench bias sources that are not kept as testbenches. The comparator bursts for about 5.5 us of every PHASE high at tt for the storage as well as during the ramp. The total, 1.929 uA for the analog blocks plus 4.6 nA for the search logic's routed cells, comes from the supply bench over whole 40 us cycles at code 15 (tt, 0.8 V, extracted).
+
+## Model and yield
+
+The real-number model computes each width from the delay equation, with one value for every DAC unit, trim unit, `N0`, `I_H` and the comparator's residual offset. Fitted from block runs at tt, it comes within 10.5 ns of the whole timer's widths at every code (model_agreement, extracted DAC).
+
+The yield bench takes each block's mismatch from copies of it in one mismatch run, fits the nominal model at the corner and at the tester's 27 C and 0.9 V, and trims 10,000 model dies by the production procedure. A die is good when codes 0 and 15 are within the trim rows' limits at the corner and every step is positive. The figures below are the two samples of the yield row at tt and 0.8 V in the whole run that the README cites.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| DAC unit sigma | 5.6% | 6.0% |
+| `N0` sigma | 1.6% | 0.8% |
+| trim input and output unit sigma | 6.6%, 4.3% | 4.9%, 4.3% |
+| comparator residual offset sigma | 0.26 mV | 0.33 mV |
+| I_X/I_H sigma | 1.8% | 0.9% |
+| rejected dies, range misses, step misses | 0, 0, 0 | 0, 0, 0 |
+| worst code 0 and code 15 error | 9.0%, 3.7% | 9.3%, 3.7% |
+| least step | 8.1 ns | 0.08 ns |
+| yield | 100% | 100% |
+
+Each sigma comes from 8 or 12 copies, so it is known to about 20 to 27%. At slow and fast (two samples each, `signoff sim ... yield` on commit bc75244, not in CI) the yield was 99.99 and 99.97% at slow, with up to 226 dies at TRIM 0 or 15, and 100% at fast. The least step and the worst code-0 error show where the margin is thin: the DAC unit's mismatch moves single steps, and the trim range binds at slow.
 
 ## Layout
 
