@@ -35,7 +35,7 @@ Before design work began, the plan was read against the specification in indepen
    * - 5
      - Any die at the slow corner. A 20 um2 pair has an offset near 4 mV, about 66 ns at code 0, and TRIM does not remove it.
      - blocks the product on silicon
-     - The comparator stores its offset in the last microseconds of every PHASE high. The mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its own trip point on a coupling capacitor. The trip error at the slow corner falls from 9.1 mV sigma to 0.24 mV sigma (30 samples), against a bound of 0.37 mV. The residual is to go into the yield model, which is not built yet.
+     - The comparator stores its offset in the last microseconds of every PHASE high. The mirror's output device is a diode onto a 1 pF store that couples its gate to x1, and the second stage stores its own trip point on a coupling capacitor. The trip error at the slow corner falls from 12.6 mV sigma to 0.36 mV sigma (30 samples, whole run on d16a804), against a bound of 0.37 mV. The yield bench draws the residual from eight comparator copies in each of its runs.
      - ``offset`` bench (comparator_offset, comparator_offset_unstored) at slow with 30 samples, ``storage_loop`` bench (storage_loop_margin) at every corner, and the planted fault ``burst_on_run_only``.
    * - 6
      - The loop bench at every corner. Without ``vcc`` the d_cosim bridges assume 3.3 V logic, the search stays in reset at code 8, and 150 mV still passes with a dead search.
@@ -51,7 +51,7 @@ Before design work began, the plan was read against the specification in indepen
      - A whole ``signoff run`` at the first plan's run times takes about 198 CPU-minutes, beyond 30 minutes on 8 cores.
      - breaks the CI aim
      - Benches save only the nodes they measure and take long steps with tight tolerances. The loop bench places breakpoints around each pulse end so that it can take long steps elsewhere. The dnl bench runs on a 6 us period rather than 5 us, so that mismatched widths at slow are not cut by PHASE.
-     - CI's wall time: about 33 minutes on 8 cores for the run recorded in the README (1684 s in the timer's spec group and 266 s in its planted faults; 652 s for the first circuit), over the 30-minute aim. One run of the loop, dnl, model, trim, first_pulse and flow benches exceeds its CPU aim (pending).
+     - CI's wall time: 1476 s on 8 cores for the run recorded in the README (1373 s in the timer's spec group and 85 s in its planted faults; 652 s for the first circuit), inside the 30-minute aim. One run of the loop, yield, model, first_pulse, trim, dnl and flow benches exceeds its CPU aim (pending).
    * - 9
      - Slow corner, a reference core left in its zero-current state after the 10 us supply ramp. Its leakage is flat within 1% soon after the ramp, so a settling time alone passes a dead reference, while READY stays low and the timer makes no pulse.
      - blocks ref_startup in effect
