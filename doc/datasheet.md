@@ -58,6 +58,8 @@ A timer inside the comparator raises the burst bias once a 19.3 um square MIM ca
 | phase margin of the storage loops | 99.8, 99.0, 106.0 deg | storage_loop, tt, slow, fast, schematic |
 | `t_d` at 70 mV/us, VTH = 0.1 V | 87.4, 77.5, 98.2 ns | comparator bench, tt, slow, fast, schematic |
 
+The residual's figure was 0.29 mV before a device was added to the comparator's storage timer. The added device moves the mismatch draw of every device after it, so the 30 samples are new dies, and a sigma from 30 samples is known to about 13%. With the device placed last in the cell, so that the pair keeps its earlier draws, the same run gives 0.287 mV (`signoff sim ... offset --corner slow --samples 30` on a copy). The row's margin is therefore thin, and a larger pair has not been tried.
+
 ## Ramp ceiling
 
 A ceiling detector ends any pulse that the comparator misses. A capacitive tap takes about 0.58 of the ramp, and a small two-stage comparator compares it with a level of a quarter copy of I_H (from iref's IB_CEIL output) times 3.5 MOhm of res_xhigh_po, about 0.13 V at tt. The level is I_H times R and the ramp's current is I_H times the trim's ratio, so the ceiling follows the ramp's scale through the corners and the trim. The detector has its own bias diode and stays biased between pulses (about 0.12 uA), since switching its branches kicked the ramp mirror's gate. With STOP held low at CODE 15 and TRIM 7, the ceiling ends the pulse after 4.3 us at tt, 5.5 us at slow and 3.3 us at fast, and after 3.3 to 5.6 us over the seven crossings (schematic).
