@@ -2,18 +2,14 @@
 
 .subckt iref VDD VSS IX_DAC IH_RAMP IB_CMP IB_CEIL READY
 
+* Each group of equal units is one instance, with m for its current and mult for the kit's
+* mismatch, which then scales as one device of the whole area.
+
 * xhp core, I_X = n*U_T*ln(8)/R_X = 40 nA
 * L = 14 um because this core's current follows the NMOS drain voltage more than the hp core's.
 * Both cores then rise 3.1% from 0.8 to 1.0 V, so I_X/I_H holds.
 XMnx1 gate_nx gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2a gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2b gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2c gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2d gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2e gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2f gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2g gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMnx2h gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMnx2 gate_px gate_nx tail_x VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=8 m=8
 
 * R_X on res_xhigh_po, 8 segments of 0.35 um width
 XRx1 tail_x rx1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27.4
@@ -32,14 +28,7 @@ XMpx2 gate_px gate_px VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.3
 * hp core, I_H = n*U_T*ln(8)/R_H = 100 nA
 * current density of the xhp core
 XMnh1 gate_nh gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2a gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2b gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2c gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2d gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2e gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2f gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2g gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMnh2h gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMnh2 gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
 
 * R_H on res_high_po, 10 segments of 0.35 um width
 XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
@@ -61,14 +50,7 @@ XMph2 gate_ph gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8
 * the core resistor, so the copy's error is the units' offset over U_T plus I*R rather than over
 * U_T alone. Copying that side, not the diode, also keeps the PMOS mirror's ratio error out of the
 * output, where a copy of the diode carried it in full on top of its 1/ln(K) share in the core.
-XMoxa IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxb IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxc IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxd IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxe IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxf IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxg IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMoxh IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMox IX_DAC gate_nx tail_ox VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=8 m=8
 XRox1 tail_ox rox1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox2 rox1 rox2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox3 rox2 rox3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
@@ -77,14 +59,7 @@ XRox5 rox4 rox5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox6 rox5 rox6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox7 rox6 rox7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox8 rox7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
-XMoha IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohb IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohc IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohd IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohe IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohf IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohg IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
-XMohh IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XMoh IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
 XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
 XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
 XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6

@@ -30,12 +30,20 @@ GROUPS = {
     "xhp NMOS pair": r"XMnx[12]",
     "xhp PMOS mirror": r"XMpx[12]",
     "R_X": r"XRx\d+",
-    "xhp output copy": r"XMox[a-h]|XRox\d+",
+    "xhp output copy": r"XMox[a-h]?|XRox\d+",
     "hp NMOS pair": r"XMnh[12]",
     "hp PMOS mirror": r"XMph[12]",
     "R_H": r"XRh\d+",
-    "hp output copy": r"XMoh[a-h]|XRoh\d+",
+    "hp output copy": r"XMoh[a-h]?|XRoh\d+",
 }
+
+
+def scaled(line):
+    """The instance with SCALE times its matching area, on top of any mult it has."""
+    found = re.search(r" mult=(\d+)", line)
+    if found:
+        return line.replace(found[0], f" mult={int(found[1]) * SCALE}")
+    return f"{line} mult={SCALE}"
 
 
 def variant_cells(folder, pattern):
@@ -46,7 +54,7 @@ def variant_cells(folder, pattern):
         return
     text = (ROOT / "cells/iref.spice").read_text()
     instance = re.compile(rf"^(?:{pattern})\w* ")
-    lines = [f"{line} mult={SCALE}" if instance.match(line) else line for line in text.splitlines()]
+    lines = [scaled(line) if instance.match(line) else line for line in text.splitlines()]
     (folder / "iref.spice").write_text("\n".join(lines) + "\n")
 
 
