@@ -65,7 +65,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.929 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. The closing run of the present commit is named in `signoff/pending` under ci_time if it is not. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The light benches were measured on earlier commits and have not been measured since.
+CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The light benches were measured on earlier commits and have not been measured since.
 
 | Bench | CPU | Aim |
 |---|---|---|
@@ -84,7 +84,7 @@ CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in i
 | offset (one sample) | 4 s, earlier | 60 s |
 | storage_loop | 2 s, earlier | 60 s |
 
-The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first. For a while each group of equal mirror units in the ramp and the reference was one instance with `m` and `mult`, which took 18% off a width run at the same widths. Matched units are repeated instances again, as the layout will draw them, and the CPU figures above and the whole-CI time of the run on d16a804 were taken with the merged instances, so they are low by about that much for the width and loop benches.
+The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`), which took 18% off a width run at the same widths. Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances).
 
 ## What is drawn
 
