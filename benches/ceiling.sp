@@ -55,6 +55,17 @@ meas tran t_off when v(pmos_on)=$&half fall=1 from=70u
 meas tran ramp_peak max v(ramp) from=70u to=85u
 let ceiling = (t_off - t_on) * 1e6
 echo "ceiling_us = $&ceiling"
+* mirror headroom: the ramp's slope just before the trip against its slope early on
+let early_from = t_on + 0.3e-6
+let early_to = t_on + 1.3e-6
+let late_from = t_off - 0.6e-6
+let late_to = t_off - 0.1e-6
+meas tran ramp_early_from find v(ramp) at=$&early_from
+meas tran ramp_early_to find v(ramp) at=$&early_to
+meas tran ramp_late_from find v(ramp) at=$&late_from
+meas tran ramp_late_to find v(ramp) at=$&late_to
+let slope_ratio = ((ramp_late_to - ramp_late_from) / 0.5e-6) / ((ramp_early_to - ramp_early_from) / 1e-6)
+echo "ramp_slope_ratio = $&slope_ratio"
 echo "ramp_at_ceiling_v = $&ramp_peak"
 .endc
 .end

@@ -30,17 +30,20 @@ XMpx2 gate_px gate_px VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.3
 XMnh1 gate_nh gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMnh2 gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
 
-* R_H on res_high_po, 10 segments of 0.35 um width
-XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh4 rh3 rh4 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh5 rh4 rh5 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh6 rh5 rh6 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh7 rh6 rh7 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh8 rh7 rh8 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh9 rh8 rh9 VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
-XRh10 rh9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=64.7
+* R_H, 8 segments of res_high_po and a share of 26% in res_xhigh_po. The share's card
+* coefficient (-2.47e-3/K) cancels res_high_po's +5.1e-4/K, so C_R*R_H and the trimmed width
+* hold over temperature. ngspice drops that coefficient, so the drift bench scales the share
+* (XRhx, XRohx) by the card's factor. The share is 1.41 um wide for its matching.
+XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh4 rh3 rh4 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh5 rh4 rh5 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh6 rh5 rh6 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh7 rh6 rh7 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRh8 rh7 rh8 VSS sky130_fd_pr__res_high_po w=0.35 l=59.87
+XRhx1 rh8 rhx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=57.47
+XRhx2 rhx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=57.47
 
 * PMOS mirror
 XMph1 gate_nh gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -60,16 +63,16 @@ XRox6 rox5 rox6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox7 rox6 rox7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox8 rox7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XMoh IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
-XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh4 roh3 roh4 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh5 roh4 roh5 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh6 roh5 roh6 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh7 roh6 roh7 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh8 roh7 roh8 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh9 roh8 roh9 VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
-XRoh10 roh9 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=62.6
+XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh4 roh3 roh4 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh5 roh4 roh5 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh6 roh5 roh6 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh7 roh6 roh7 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRoh8 roh7 roh8 VSS sky130_fd_pr__res_high_po w=0.35 l=57.95
+XRohx1 roh8 rohx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=55.6
+XRohx2 rohx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=55.6
 
 * comparator bias, one core unit
 XMob IB_CMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58

@@ -18,98 +18,99 @@ XMPR runb RUN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436
 * mismatch, which then scales as one device of the whole area. That is 86 devices fewer in
 * every testbench, about 18% of a width run's CPU.
 
+* Low-voltage cascode. The input current drops about 0.1 V across R_C on its way to the
+* sink on IBIAS, which puts both cascode gates that far below the units' gate (mirror). Input
+* and output units then sit at the same drain voltage, about 0.1 V below VDD, whatever the
+* supply and the ramp, where the output drains alone followed VDD and the gain rose 1.6% from
+* 0.8 to 1.0 V at tt. The cascodes are wide for a low source-gate drop, so the units keep
+* that 0.1 V of drain voltage.
+XRC1 mirror rc1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.7
+XRC2 rc1 rc2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.7
+XRC3 rc2 rc3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.7
+XRC4 rc3 IBIAS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.7
+* R_C would hold the start-up injector on IBIAS off the mirror's 5 pF gate, so this NMOS
+* diode clamps the drop across it to about a threshold while the gate slews down. At 0.1 V it
+* is off.
+XMCLAMP mirror mirror IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIC mirror IBIAS xin VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMOC iout IBIAS xout VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
 * Fixed input side, 40 units in weak inversion at about 2 nA each. Units of 2/8 um rather
-* than 1/4 um halve the gain's rise with the supply (2.4% to 1.4% from 0.8 to 1.0 V at tt,
-* through the output drains) and its mismatch.
-XMI IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40
+* than 1/4 um halve their mismatch.
+XMI xin mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=40 m=40
 
 * fixed output side, 45 units of W = 2.6 um, which sets k = 1.27 with the narrow-width effect
-XMO iout IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 mult=45 m=45
+XMO xout mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 mult=45 m=45
 
 * trim cells: one input unit and one output unit each, only one of them connected
-* The input side needs a transmission gate, since IBIAS sits at 0.35 to 0.8 V. Its PMOS has
-* L = 4 um, because a short one leaks a whole unit current at the fast corner.
-XMTI0_0 ti0_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI0_0 ti0_0 TRIM0 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP0_0 IBIAS trimb0 ti0_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO0_0 to0_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO0_0 to0_0 trimb0 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI1_0 ti1_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI1_0 ti1_0 TRIM1 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP1_0 IBIAS trimb1 ti1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO1_0 to1_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO1_0 to1_0 trimb1 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI1_1 ti1_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI1_1 ti1_1 TRIM1 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP1_1 IBIAS trimb1 ti1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO1_1 to1_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO1_1 to1_1 trimb1 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI2_0 ti2_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI2_0 ti2_0 TRIM2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP2_0 IBIAS trimb2 ti2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO2_0 to2_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO2_0 to2_0 trimb2 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI2_1 ti2_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI2_1 ti2_1 TRIM2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP2_1 IBIAS trimb2 ti2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO2_1 to2_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO2_1 to2_1 trimb2 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI2_2 ti2_2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI2_2 ti2_2 TRIM2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP2_2 IBIAS trimb2 ti2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO2_2 to2_2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO2_2 to2_2 trimb2 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI2_3 ti2_3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI2_3 ti2_3 TRIM2 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP2_3 IBIAS trimb2 ti2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO2_3 to2_3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO2_3 to2_3 trimb2 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_0 ti3_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_0 ti3_0 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_0 IBIAS trimb3 ti3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_0 to3_0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_0 to3_0 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_1 ti3_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_1 ti3_1 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_1 IBIAS trimb3 ti3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_1 to3_1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_1 to3_1 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_2 ti3_2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_2 ti3_2 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_2 IBIAS trimb3 ti3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_2 to3_2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_2 to3_2 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_3 ti3_3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_3 ti3_3 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_3 IBIAS trimb3 ti3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_3 to3_3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_3 to3_3 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_4 ti3_4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_4 ti3_4 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_4 IBIAS trimb3 ti3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_4 to3_4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_4 to3_4 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_5 ti3_5 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_5 ti3_5 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_5 IBIAS trimb3 ti3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_5 to3_5 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_5 to3_5 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_6 ti3_6 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_6 ti3_6 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_6 IBIAS trimb3 ti3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_6 to3_6 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_6 to3_6 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTI3_7 ti3_7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSTI3_7 ti3_7 TRIM3 IBIAS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSTIP3_7 IBIAS trimb3 ti3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTO3_7 to3_7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XSTO3_7 to3_7 trimb3 iout VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Both sides switch at the cascodes' sources, about 0.1 V below VDD, where only a PMOS
+* conducts. L = 4 um, because a short switch leaks a whole unit current at the fast corner.
+XMTI0_0 ti0_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI0_0 xin trimb0 ti0_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO0_0 to0_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO0_0 xout TRIM0 to0_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI1_0 ti1_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI1_0 xin trimb1 ti1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO1_0 to1_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO1_0 xout TRIM1 to1_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI1_1 ti1_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI1_1 xin trimb1 ti1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO1_1 to1_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO1_1 xout TRIM1 to1_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI2_0 ti2_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI2_0 xin trimb2 ti2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO2_0 to2_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO2_0 xout TRIM2 to2_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI2_1 ti2_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI2_1 xin trimb2 ti2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO2_1 to2_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO2_1 xout TRIM2 to2_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI2_2 ti2_2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI2_2 xin trimb2 ti2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO2_2 to2_2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO2_2 xout TRIM2 to2_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI2_3 ti2_3 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI2_3 xin trimb2 ti2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO2_3 to2_3 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO2_3 xout TRIM2 to2_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_0 ti3_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_0 xin trimb3 ti3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_0 to3_0 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_0 xout TRIM3 to3_0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_1 ti3_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_1 xin trimb3 ti3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_1 to3_1 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_1 xout TRIM3 to3_1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_2 ti3_2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_2 xin trimb3 ti3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_2 to3_2 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_2 xout TRIM3 to3_2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_3 ti3_3 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_3 xin trimb3 ti3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_3 to3_3 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_3 xout TRIM3 to3_3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_4 ti3_4 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_4 xin trimb3 ti3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_4 to3_4 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_4 xout TRIM3 to3_4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_5 ti3_5 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_5 xin trimb3 ti3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_5 to3_5 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_5 xout TRIM3 to3_5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_6 ti3_6 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_6 xin trimb3 ti3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_6 to3_6 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_6 xout TRIM3 to3_6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTI3_7 ti3_7 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSTI3_7 xin trimb3 ti3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTO3_7 to3_7 mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XSTO3_7 xout TRIM3 to3_7 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDUM0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMDUM1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Copy of four output units for the comparator's storage timer, about 10 nA. Its current
 * follows the trimmed ramp current, without the output side's trim units.
-XMTM ITIMER IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 mult=4 m=4
+XMTM ITIMER mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 mult=4 m=4
 
 * output steering, a transmission gate so that the ramp reaches the ceiling at 0.8 V
 XSRUN iout RUN RAMP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -167,7 +168,10 @@ XMCIP CEIL ceil_o VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.
 XMCIN CEIL ceil_o VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
-Cw_ibias IBIAS VSS 20f
+Cw_ibias IBIAS VSS 5f
+Cw_mirror mirror VSS 20f
+Cw_xin xin VSS 10f
+Cw_xout xout VSS 10f
 Cw_iceil ICEIL VSS 5f
 Cw_iout iout VSS 20f
 Cw_ramp RAMP VSS 10f
