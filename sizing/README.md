@@ -4,11 +4,11 @@
 
 ## Resistor temperature coefficients in ngspice
 
-`res_tc.py` runs a 0.35 x 100 um resistor of each kind at 0, 27 and 70 C and compares the result with the coefficients in the kit's model card (`tables/res_tc.csv`).
+`res_tc.py` finds every resistor instance in `cells/`, runs each size at 0, 27 and 70 C with 0.1 V across it, and compares the result with the coefficients in the kit's model card (`tables/res_tc.csv`, which names the instances of each size). The body coefficients are kept in `delaytrim/resistors.py`, which the drift bench uses too.
 
 | Device | ngspice, 0 C | ngspice, 70 C | Model card, 0 C | Model card, 70 C |
 |---|---|---|---|---|
-| res_xhigh_po | 1.0000 | 1.0000 | 1.0687 | 0.8987 |
-| res_high_po | 0.9873 | 1.0239 | 0.9872 | 1.0241 |
+| res_xhigh_po, every size | 1.0000 | 1.0000 | 1.0687 | 0.8987 |
+| res_high_po, every size | 0.9873 | 1.0238 | 0.9872 | 1.0241 |
 
-Values are relative to 27 C. ngspice drops the body coefficient of res_xhigh_po, because its body is a behavioural resistor, so it simulates flat over temperature where the card gives -10% from 27 to 70 C. The timer uses res_xhigh_po only in the ratio `R_L/R_X`, where the coefficient cancels on silicon as well. res_high_po keeps its +5.1e-4/K, which moves the width by +2.4% at 70 C and -1.3% at 0 C, and the trim aims 0.55% short to split that drift.
+Values are relative to 27 C. ngspice drops the body coefficient of res_xhigh_po, because its body is a behavioural resistor, so it simulates flat over temperature where the card gives -10% from 27 to 70 C. In `R_L/R_X`, the DAC's load over the xhp core's resistor, the coefficient cancels on silicon as well. `R_H` and its replica in the output sink carry a 26% share of res_xhigh_po, whose card coefficient cancels the rest of the timer's drift. ngspice cannot show that, so the drift bench scales the share by the card's factor (see the datasheet's temperature section). The ramp's cascode resistor and the ceiling's level resistor are res_xhigh_po whose coefficient moves only a bias or the ceiling's trip. The res_high_po in the comparator, pulse_control and zcs_latch sets delays of a few tens of ns.
