@@ -47,13 +47,29 @@ xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim
 Cearly early 0 5f
 Cready ready 0 5f
 
+* upper rail for the VTH watch
+Vrail rail_top 0 {vdd + 0.1}
+
 * the dnl bench's solver settings, whose widths agree with a fixed 2 ns step within 1 ns
 .option method=gear trtol=1 reltol=2e-4
-.save v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth)
+.save v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth) v(rail_top)
 
 .control
 set num_threads=1
+
+* VTH outside the rails stops the run at once with the time, and ngspice exits 1
+stop when v(xtimer.vth) < -0.1
+stop when v(xtimer.vth) > v(rail_top)
 tran 4n 160u 0 50n uic
+let last = length(time) - 1
+let vth_end = v(xtimer.vth)[last]
+let top_end = v(rail_top)[last]
+if (vth_end lt -0.1) or (vth_end gt top_end)
+  let time_us = time[last] * 1e6
+  echo "rail: VTH reads $&vth_end V at $&time_us us, outside the rails"
+  quit 1
+end
+
 wrdata first_pulse.dat v(pmos_on) v(phase) v(ready) v(vdd) v(xtimer.vth)
 .endc
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -90,6 +91,55 @@ def pulses(time, signal, level):
     if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
         raise MeasureError("edges are out of order")
     return list(zip(rises, falls - rises))
+
+
+# VTH watch for the timer's decks. The run stops at the first point outside the rails and
+# ngspice exits 1 with a line that names the time, since a run whose solver has left the
+# circuit otherwise crawls on to its time-out. The deck needs a source on rail_top at
+# vdd + 0.1 and v(xtimer.vth) and v(rail_top) saved.
+RAIL_SOURCE = "Vrail rail_top 0 {vdd + 0.1}"
+RAIL_SAVES = "v(xtimer.vth) v(rail_top)"
+RAIL_WATCH = [
+    "stop when v(xtimer.vth) < -0.1",
+    "stop when v(xtimer.vth) > v(rail_top)",
+]
+RAIL_CHECK = [
+    "let last = length(time) - 1",
+    "let vth_end = v(xtimer.vth)[last]",
+    "let top_end = v(rail_top)[last]",
+    "if (vth_end lt -0.1) or (vth_end gt top_end)",
+    "  let time_us = time[last] * 1e6",
+    '  echo "rail: VTH reads $&vth_end V at $&time_us us, outside the rails"',
+    "  quit 1",
+    "end",
+]
+RAIL_MARK = "rail: "
+
+
+def rail_message(log):
+    """The rail watch's line in an ngspice log, or None when the run stayed inside."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log} is missing")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith(RAIL_MARK):
+            return line[len(RAIL_MARK):].strip()
+    return None
+
+
+CPU_FILE = "cpu.txt"
+
+
+def write_cpu(folder=None):
+    """Writes the user and system CPU of this process and of every child it has waited for
+    to cpu.txt in the run's folder, which verify/cpu_table.py reads."""
+    folder = Path(folder) if folder is not None else run_dir()
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    (folder / CPU_FILE).write_text(f"cpu_s = {total:.2f}\n")
+    return total
 
 
 def report(name, figures, failures):

@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -66,3 +68,52 @@ def test_read_table_garbled(tmp_path, text):
 def test_read_table_missing(tmp_path):
     with pytest.raises(waves.MeasureError):
         waves.read_table(tmp_path / "none.dat", ["a"])
+
+
+def rail_deck(vth_source):
+    """A tiny deck with the timer decks' VTH watch on a driven xtimer.vth."""
+    return "\n".join([
+        "rail watch",
+        ".param vdd=0.9",
+        waves.RAIL_SOURCE,
+        ".subckt timer",
+        f"Vvth vth 0 {vth_source}",
+        "Rvth vth 0 1k",
+        ".ends",
+        "xtimer timer",
+        f".save {waves.RAIL_SAVES}",
+        ".control",
+        *waves.RAIL_WATCH,
+        "tran 10n 100u",
+        *waves.RAIL_CHECK,
+        'echo "finished"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+@pytest.mark.parametrize("level, reading", [(1.05, "1.05"), (-0.15, "-0.15")])
+def test_rail_watch_stops_the_run_and_names_the_time(tmp_path, level, reading):
+    (tmp_path / "run.sp").write_text(rail_deck(f"pwl(0 0.1 40u 0.1 40.01u {level})"))
+    with open(tmp_path / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
+    assert done.returncode == 1
+    message = waves.rail_message(tmp_path / "run.log")
+    assert message.startswith(f"VTH reads {reading}")
+    time_us = float(message.split(" at ")[1].split()[0])
+    assert 40.0 < time_us < 40.02
+    assert "finished" not in (tmp_path / "run.log").read_text()
+
+
+def test_rail_watch_lets_a_run_inside_the_rails_finish(tmp_path):
+    (tmp_path / "run.sp").write_text(rail_deck("pwl(0 0 50u 0.95 100u -0.05)"))
+    with open(tmp_path / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, stdout=log, stderr=subprocess.STDOUT)
+    assert done.returncode == 0
+    assert waves.rail_message(tmp_path / "run.log") is None
+    assert "finished" in (tmp_path / "run.log").read_text()
+
+
+def test_rail_message_without_log_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="missing"):
+        waves.rail_message(tmp_path / "run.log")
