@@ -1,6 +1,8 @@
 """Code trajectory, settling and turn-off current of the closed-loop run."""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -10,6 +12,8 @@ NAMES = ("current", "pgate", "phase", "code", "supply", "vth")
 RESET_CODE = 8
 MIN_CYCLES = 20
 MIN_TAIL = 4
+# a run that ends before MIN_CYCLES must have held two adjacent codes this long
+HOLD_CYCLES = 8
 CODE_TOLERANCE = 0.1
 RAIL_MARGIN = 0.1
 
@@ -93,9 +97,9 @@ def check_steps(codes):
             f"between cycles {index} and {index + 1}")
 
 
-def settle_index(codes):
+def settle_index(codes, tail=MIN_TAIL):
     """Index of the first cycle from which every code lies within two
-    adjacent codes, or None when that tail is shorter than MIN_TAIL."""
+    adjacent codes, or None when that tail is shorter than tail cycles."""
     codes = list(codes)
     low = high = codes[-1]
     start = len(codes) - 1
@@ -104,7 +108,7 @@ def settle_index(codes):
         if high - low > 1:
             break
         start = index
-    if len(codes) - start < MIN_TAIL:
+    if len(codes) - start < tail:
         return None
     return start
 
@@ -122,17 +126,66 @@ def check_rails(table):
             "the solver left the circuit")
 
 
+def run_end(log):
+    """Time in s at which the deck's run ended, from its run_end_us line."""
+    log = Path(log)
+    if not log.is_file():
+        raise waves.MeasureError(f"{log} is missing")
+    found = re.findall(r"(?m)^run_end_us = (\S+)", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise waves.MeasureError(f"{log} holds {len(found)} run_end_us lines, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise waves.MeasureError(f"{log}: run_end_us is not a number: {found[0]!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise waves.MeasureError(f"{log}: run_end_us of {found[0]} is not a time")
+    return value * 1e-6
+
+
+def ready_rise(log):
+    """Time in s at which READY first rose, from the deck's ready_rise measurement."""
+    log = Path(log)
+    if not log.is_file():
+        raise waves.MeasureError(f"{log} is missing")
+    found = re.findall(r"(?m)^ready_rise\s*=\s*(\S+)", log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise waves.MeasureError(f"{log} holds {len(found)} ready_rise lines, so READY never rose or the log is garbled")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise waves.MeasureError(f"{log}: ready_rise is not a number: {found[0]!r}") from None
+    if not np.isfinite(value) or value <= 0:
+        raise waves.MeasureError(f"{log}: ready_rise of {found[0]} is not a time")
+    return value
+
+
+def cut(table, end):
+    """The table's rows up to end. linearize fills the grid past a paused run's last point."""
+    keep = table["time"] <= end
+    if np.count_nonzero(keep) < 2:
+        raise waves.MeasureError(f"the record holds no rows before {end * 1e6:.2f} us")
+    return {name: values[keep] for name, values in table.items()}
+
+
 def analyse(table):
     check_rails(table)
     edges = cycles(table, pulses(table))
-    if len(edges) < MIN_CYCLES:
-        raise waves.MeasureError(f"{len(edges)} cycles in the record, {MIN_CYCLES} needed")
+    if len(edges) < HOLD_CYCLES:
+        raise waves.MeasureError(f"{len(edges)} cycles in the record, {HOLD_CYCLES} needed")
     starts = np.array([edge[0] for edge in edges])
     stops = np.array([edge[1] for edge in edges])
     codes = codes_at(table, starts)
     check_steps(codes)
-    start = settle_index(codes)
+    # A run that ended early must have ended on a held code, which the deck checks;
+    # this is the same check on the measured cycles.
+    tail = MIN_TAIL if len(edges) >= MIN_CYCLES else HOLD_CYCLES
+    start = settle_index(codes, tail)
     if start is None:
+        if len(edges) < MIN_CYCLES:
+            raise waves.MeasureError(
+                f"the record ends after {len(edges)} cycles without {HOLD_CYCLES} held ones: "
+                f"{' '.join(map(str, codes))}")
         raise waves.MeasureError(f"the code never settles: {' '.join(map(str, codes))}")
     currents = waves.value_at(table["time"], table["current"], stops)
     # Cycle 1 runs at the reset code, so a search that starts inside its
@@ -147,8 +200,9 @@ def analyse(table):
 
 def main():
     try:
-        table = waves.read_table(waves.run_dir() / "loop.txt", NAMES)
-        result = analyse(table)
+        folder = waves.run_dir()
+        table = waves.read_table(folder / "loop.txt", NAMES)
+        result = analyse(cut(table, run_end(folder / "run.log")))
     except waves.MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

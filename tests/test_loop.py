@@ -106,8 +106,26 @@ def test_missing_pulse_fails():
 
 
 def test_short_record_fails():
-    with pytest.raises(waves.MeasureError, match="cycles in the record"):
-        loop.analyse(record(SETTLED_60MV[:12], [1e-3] * 12))
+    with pytest.raises(waves.MeasureError, match="7 cycles in the record"):
+        loop.analyse(record(SETTLED_60MV[:7], [1e-3] * 7))
+
+
+def test_run_ended_on_eight_held_cycles():
+    currents = [5e-3] * 8 + [0.4e-3, -0.9e-3] * 4
+    result = loop.analyse(record(SETTLED_60MV[:16], currents))
+    assert len(result["codes"]) == 16
+    assert result["settle_cycles"] == 9
+    assert result["iturnoff_ma"] == pytest.approx(0.9)
+
+
+def test_run_ended_on_seven_held_cycles_fails():
+    with pytest.raises(waves.MeasureError, match="without 8 held"):
+        loop.analyse(record(SETTLED_60MV[:15], [1e-3] * 15))
+
+
+def test_whole_run_keeps_the_four_cycle_tail():
+    codes = [8, 8, 7, 6, 5, 4, 3, 2, 1, 0, 1, 2, 3, 4, 5, 6, 7, 8, 7, 8]
+    assert loop.analyse(record(codes, [1e-3] * 20))["settle_cycles"] == 17
 
 
 def test_half_level_code_bit_fails():
@@ -131,9 +149,45 @@ def write_table(path, table):
     np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
+def write_log(path, end_us):
+    path.write_text(f"Circuit: loop\nrun_end_us = {end_us} after 20 cycles\nngspice-45 done\n")
+
+
+def test_run_end_read_from_the_log(tmp_path):
+    write_log(tmp_path / "run.log", 680.51)
+    assert loop.run_end(tmp_path / "run.log") == pytest.approx(680.51e-6)
+
+
+@pytest.mark.parametrize("text", ["", "run_end_us = soon\n", "run_end_us = -3\n",
+                                  "run_end_us = 600\nrun_end_us = 842\n"])
+def test_run_end_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(waves.MeasureError):
+        loop.run_end(tmp_path / "run.log")
+
+
+def test_run_end_without_log_fails(tmp_path):
+    with pytest.raises(waves.MeasureError, match="missing"):
+        loop.run_end(tmp_path / "run.log")
+
+
+def test_cut_drops_the_grid_past_the_end():
+    table = record(SETTLED_60MV, [1e-3] * 20)
+    table["pgate"] = np.where(table["time"] > 16.6 * PERIOD, 0.0, table["pgate"])
+    short = loop.cut(table, 16.5 * PERIOD)
+    assert short["time"][-1] <= 16.5 * PERIOD
+    assert len(loop.analyse(short)["codes"]) == 16
+
+
+def test_cut_before_the_record_fails():
+    with pytest.raises(waves.MeasureError, match="no rows"):
+        loop.cut(record(SETTLED_60MV, [1e-3] * 20), -1.0)
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     currents = [5e-3] * 8 + [0.4e-3, -0.9e-3] * 6
     write_table(tmp_path / "loop.txt", record(SETTLED_60MV, currents, step=50e-9))
+    write_log(tmp_path / "run.log", 842)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop.main() == 0
     output = capsys.readouterr().out
@@ -152,3 +206,16 @@ def test_main_fails_on_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "loop.txt").write_text("0 1 0 1 0 1\n1e-9 nan 1e-9 1 1e-9 0 1e-9 8\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loop.main() == 1
+
+
+def test_ready_rise_read_from_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("run_end_us = 680.5 after 16 cycles\nready_rise          =  5.052e-05\n")
+    assert loop.ready_rise(tmp_path / "run.log") == pytest.approx(50.52e-6)
+
+
+@pytest.mark.parametrize("text", ["run_end_us = 680.5\n", "ready_rise = late\n",
+                                  "ready_rise = 5e-05\nready_rise = 6e-05\n", "ready_rise = -5e-05\n"])
+def test_ready_rise_missing_or_garbled_fails(tmp_path, text):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(waves.MeasureError):
+        loop.ready_rise(tmp_path / "run.log")
