@@ -1,6 +1,7 @@
 """Pulse widths of the whole timer at given codes, from one ngspice run."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -95,12 +96,17 @@ def deck(codes, trim, header, netlist, root, temp=None, vdd=None, solver="bench"
         "",
         "xtimer vdd 0 vout vsw pgate phase code0 code1 code2 code3 trim0 trim1 trim2 trim3 pmos_on early ready zcs_timer",
         "",
+        "* upper rail for the VTH watch",
+        waves.RAIL_SOURCE,
+        "",
         *(line.format(root=root) for line in SOLVER[solver]),
         "",
-        ".save v(pmos_on) v(ready)",
+        f".save v(pmos_on) v(ready) {waves.RAIL_SAVES}",
         ".control",
         "set num_threads=1",
+        *waves.RAIL_WATCH,
         "tran {} {}u 0 {} uic".format(STEPS[solver][0], stop, STEPS[solver][1]),
+        *waves.RAIL_CHECK,
         "wrdata pulses.dat v(pmos_on) v(ready)",
         ".endc",
         ".end",
@@ -116,6 +122,9 @@ def widths_ns(folder, codes, trim, header, netlist, root, temp=None, vdd=None, n
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
+        rail = waves.rail_message(folder / "run.log")
+        if rail:
+            raise waves.MeasureError(f"{rail} in {folder}")
         raise waves.MeasureError(f"ngspice failed in {folder}, see run.log")
     table = waves.read_table(folder / "pulses.dat", ["pmos_on", "ready"])
     supply = float(vdd) if vdd is not None else float(os.environ["SIGNOFF_VDD"])
@@ -142,3 +151,44 @@ def tester_trim(folder, header, netlist, root, measured_trim=TESTER_TRIM):
     tester = widths_ns(folder, [0, 15], measured_trim, header, netlist, root, temp=27, vdd=0.9, name="tester")
     picked, predicted = trim.pick(tester[0], tester[1], measured_trim, trim.N0)
     return picked, tester, predicted
+
+
+def mismatch_on(header):
+    """True when the corner's header turns the kit's mismatch on (a sample), False for the
+    nominal die."""
+    text = Path(header).read_text()
+    found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise waves.MeasureError(f"{header} sets MC_MM_SWITCH {len(found)} times ({', '.join(found) or 'never'}), "
+                                 "so the die is neither nominal nor a sample")
+    return found[0] == "1"
+
+
+# How far the TRIM that a sample's own corner widths ask for may lie from the TRIM it ran at.
+# One TRIM step moves the width by about 4.2%. The scale mismatch of up to about 3% sigma
+# (pending list, scale_mismatch) takes a die at 3.3 sigma about 2.4 steps away, and the
+# corner's conditions differ from the tester's by up to a step more, so only a TRIM that is
+# off by more than that is taken as stale. The nominal dnl run checks the table exactly.
+FIT_CODES = 4
+
+
+def corner_trim(width0_ns, width15_ns, ran_trim):
+    """TRIM that delaytrim.trim would pick from widths measured at the corner at ran_trim."""
+    try:
+        picked, _ = trim.pick(width0_ns, width15_ns, ran_trim, trim.N0)
+    except trim.Rejected as rejected:
+        picked = rejected.trim
+    except trim.TrimError as error:
+        raise waves.MeasureError(str(error)) from None
+    return picked
+
+
+def check_fit(width0_ns, width15_ns, ran_trim):
+    """Fails when a sample's own widths ask for a TRIM more than FIT_CODES from the one it
+    ran at, which means the bench's TRIM for the corner no longer fits the design."""
+    wanted = corner_trim(width0_ns, width15_ns, ran_trim)
+    if abs(wanted - ran_trim) > FIT_CODES:
+        raise waves.MeasureError(
+            f"the sample ran at TRIM {ran_trim}, but its widths ({width0_ns:.1f} and {width15_ns:.1f} ns "
+            f"at codes 0 and 15) ask for TRIM {wanted}: the bench's TRIM for this corner is stale")
+    return wanted
