@@ -10,7 +10,7 @@ RTL_SOURCES := rtl/zcs_search.sv
 MODEL_SOURCES := model/zcs_timer_model.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup rtl rtl_bench layout layout_image timer test unit signoff sizing plots convergence crossings mismatch flow search_cells clean
+.PHONY: setup rtl rtl_bench layout layout_image timer test unit signoff sizing plots convergence crossings mismatch loop_mismatch cpu_table flow search_cells clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -84,6 +84,14 @@ crossings: rtl layout
 
 mismatch: rtl layout
 	$(PYTHON) verify/mismatch.py
+
+loop_mismatch: rtl layout
+	$(PYTHON) verify/loop_mismatch.py
+
+# CPU of each bench run in signoff's run folders, after make test on the same checkout
+RUNS ?= $(BUILD)/signoff/delaytrim
+cpu_table:
+	$(PYTHON) verify/cpu_table.py $(RUNS)
 
 clean:
 	rm -rf $(BUILD)

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from delaytrim import pulse_run, trim  # noqa: E402
+from delaytrim import pulse_run, trim, waves  # noqa: E402
 
 
 def main():
@@ -31,4 +31,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        waves.write_cpu()
