@@ -16,7 +16,8 @@ RECORD = ROOT / "doc/cpu.md"
 CPU_FILE = "cpu.txt"
 STARTS = ("command.log.cmd", "run.sp")
 LOGS = ("command.log", "run.log")
-SOURCES = ("benches", "cells", "delaytrim", "model", "rtl", "layout", "flow", "signoff")
+# what a run reads; the pending list and the documents do not count
+SOURCES = ("benches", "cells", "delaytrim", "model", "rtl", "layout", "flow", "signoff/*.toml")
 
 
 class TableError(RuntimeError):
@@ -100,8 +101,9 @@ def table(rows, commit, folders, made):
              "The trim, dnl and loop benches write their own CPU time (user and system time of the bench's process and"
              " of every ngspice run it waited for) to `cpu.txt` in the run's folder, and the table gives that as CPU."
              " signoff's logs and ngspice's carry no CPU time, so every other run is given as wall time, from the"
-             " modification time of its first script to that of the last file written in its folder. The two agree"
-             " only while every run has a core of its own.", "",
+             " modification time of its first script to that of the last file written in its folder. signoff writes"
+             " the scripts of a bench's runs together, so a run's wall time includes any time it waited for a core,"
+             " and it is the CPU time only for a run that started at once and had a core of its own.", "",
              "| Bench | Run | Measure | Seconds |", "|---|---|---|---|"]
     for bench, name, kind, seconds, _ in rows:
         lines.append(f"| {bench} | {name} | {kind} | {seconds:.1f} |")
