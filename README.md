@@ -65,16 +65,16 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.929 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The light benches were measured on earlier commits and have not been measured since.
+CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. `.ci/run` prints the whole run's CPU time (user and system time of every process it waited for) beside its wall time, and `make cpu_table` writes the CPU time of each bench run in a run folder to the generated table "CPU time by bench run". One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The loop, first_pulse, trim and dnl figures were taken again on commit 733a488, the light benches on earlier commits. On a shared machine the same run varies by about 12% (274 and 244 s for two loop runs at tt and 60 mV).
 
 | Bench | CPU | Aim |
 |---|---|---|
-| loop (tester trim, then 20 cycles at 60 mV) | 390 s | 240 s, missed |
+| loop (tester trim, then cycles at 60 mV until the code has held two adjacent codes for eight) | 274 s | 240 s, missed |
 | yield (block copies, nominal fits at two conditions, 10,000 model dies), one sample | 203 s | 60 s, missed |
 | model (block runs and the comparator bench beside two half pulse runs of 8 codes, the model in Icarus) | 337 s, 252 s of wall time | 60 s, missed |
-| first_pulse (both codes) | 187 s | 60 s, missed |
-| trim (tester step, then two supplies) | 176 s | 60 s, missed |
-| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 173 s | 60 s, missed |
+| first_pulse (both codes) | 144 s | 60 s, missed |
+| trim (tester step, then two supplies) | 96 s | 60 s, missed |
+| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 211 s, and 149 to 211 s for a mismatch sample at slow, which skips the tester step | 60 s, missed |
 | flow (stock OpenROAD flow on zcs_search) | about 120 s of wall time on one core | 60 s, missed |
 | ceiling | 40 s | 60 s |
 | powerup | 46 s, earlier | 60 s |
@@ -83,6 +83,17 @@ CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in i
 | stability | 8 s, earlier | 60 s |
 | offset (one sample) | 4 s, earlier | 60 s |
 | storage_loop | 2 s, earlier | 60 s |
+
+The loop bench ends a run 0.5 us after the PHASE rise that closes the eighth cycle in a row within two adjacent codes, or after 20 cycles, and stops at once when VTH leaves the rails, as the width benches now do. The same runs before (commit 5aca8b9, all 20 cycles) and after (commit 733a488), each `signoff sim signoff/delaytrim.toml loop --corner CORNER --at vteg=V` with `/usr/bin/time`:
+
+| Run | Cycles | settle_cycles | iturnoff_ma | CPU |
+|---|---|---|---|---|
+| tt, 60 mV | 20, then 15 | 8, then 8 | 0.8536, then 0.8535 | 357 s, then 274 s |
+| tt, 150 mV | 20, then 8 | 1, then 1 | 0.8623, then 0.8626 | 308 s, then 139 s |
+| slow, 60 mV | 20, then 16 | 9, then 9 | 0.9422, then 0.9426 | 502 s, then 372 s |
+| slow, 150 mV | 20, then 9 | 1, then 1 | 0.8376, then 0.8316 | 395 s, then 222 s |
+
+The widths of the cycles that both runs hold agree within 0.2 ns at tt and 1.3 ns at slow, inside the 5 ns by which the loop deck's looser tolerance moves its pulse edges. At slow and 150 mV the turn-off current of the code-7 cycles scatters from 0.822 to 0.838 mA over the 20 cycles of the whole run, with widths within 1.8 ns of each other, so the largest of the four such cycles in the shorter run comes out 6 uA lower. The dnl bench's mismatch samples run at the TRIM that the tester picks for the nominal die at their corner (7 at tt, 2 at slow, 13 at fast) and skip the tester step, which took 23 to 26 s of a sample at slow. The nominal run fails if its own pick differs from that table, and a sample fails if its widths ask for a TRIM more than four codes away.
 
 The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`), which took 18% off a width run at the same widths. Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances).
 
