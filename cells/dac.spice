@@ -12,70 +12,43 @@ XMPI2 codeb2 CODE2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0
 XMNI3 codeb3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI3 codeb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bias diode, eight strings of two in series
-XMD0T diode0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD0B IBIAS IBIAS diode0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1T diode1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1B IBIAS IBIAS diode1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2T diode2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD2B IBIAS IBIAS diode2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3T diode3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD3B IBIAS IBIAS diode3 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD4T diode4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD4B IBIAS IBIAS diode4 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD5T diode5 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD5B IBIAS IBIAS diode5 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD6T diode6 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD6B IBIAS IBIAS diode6 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD7T diode7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD7B IBIAS IBIAS diode7 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Unit W/L = 3/20 um, six times the first unit's area, holds every step under 0.1 LSB sigma
+* of mismatch at slow. W/L rose 1.5 times with it, so the units sit a little deeper in weak
+* inversion and keep their headroom; L = 20 um is the longest that the model bins take.
 
-* N0 as three composites of two strings of two, each one unit at four times its area
-* Composite F is sized from the measured comparator delay, for N0 = (500 ns - t_d) / 133.3 ns
-* = 2.99 units with t_d = 101 ns at tt. The stacked diode carries about 4% more than four
-* single units, so F is 0.85 um wide.
-XMZA0T zeroa0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZA0B uz IBIAS zeroa0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZA1T zeroa1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZA1B uz IBIAS zeroa1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZB0T zerob0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZB0B uz IBIAS zerob0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZB1T zerob1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZB1B uz IBIAS zerob1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMZF0T zerof0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XMZF0B uz IBIAS zerof0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XMZF1T zerof1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-XMZF1B uz IBIAS zerof1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.85 l=10 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
+* bias diode, four units 6% wider so that a unit still carries the first design's 10 nA
+XMD0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
+XMD1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
+XMD2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
+XMD3 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
 
-* binary units at 10 nA, one drain node a bit
-XMUB0_0 ub0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB1_0 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB1_1 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB2_0 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB2_1 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB2_2 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB2_3 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_0 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_1 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_2 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_3 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_4 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_5 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_6 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMUB3_7 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N0 as three units, 3 against the 2.99 set from the comparator's delay
+XMZ0 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMZ1 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMZ2 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* dummies, gates on the shared IBIAS poly
-XMDUM0 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM1 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM2 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM3 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM4 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM5 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM6 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM7 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM8 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM9 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDUM10 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* binary units, one drain node a bit
+XMUB0_0 ub0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB1_0 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB1_1 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB2_0 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB2_1 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB2_2 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB2_3 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_0 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_1 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_2 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_3 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_4 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_5 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_6 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB3_7 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* dummies, gates on the shared IBIAS poly, narrow to keep their load off the bias node
+XMDUM0 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM1 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM2 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM3 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches, one unit's pair repeated for each unit of a bit
 XSVZ_0 VTH VSS uz VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

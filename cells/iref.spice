@@ -98,17 +98,19 @@ XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=
 * while start is high, and the diode brings it back within a few us of start falling. At L = 2 um
 * and more it also delayed READY at slow (52.3 us against 51.9 us without it, 54.1 us at 8 um).
 XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The DAC's gate on IX_DAC holds about 10 pF of 3/20 um units, which the supply ramp lifts
+* to VDD and the sink alone slewed down at 10 mV/us at slow, past 80 us. This injector pulls
+* it below its level while start is high, as XMinjr does for the ramp.
+XMinjd IX_DAC start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READY window
-* I_X is copied from the NMOS side, where the outputs are, into mirror_x, since the PMOS sides
-* of the cores run ahead of their NMOS gates during start-up. window_low trips at I_X/I_H = 0.25
-* and window_high at 0.58 (0.40 nominal), so READY needs both cores near their design currents.
-* The narrow copies carry well under their width ratios, so their widths were set by simulation.
-XMcopyx mirror_x gate_nx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.75 l=14 ad=0.507 as=0.507 pd=4.08 ps=4.08
-XMmirrorx mirror_x mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMlowp window_low mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS side of the window copies the DAC's own bias diode from IX_DAC, so READY also waits
+* for the DAC's gate, which settles last on its large units. A copy of 1/20 um sits between
+* 0.42 um, with which window_low never rose at slow, and 2 um, with which window_high never
+* fell. The injector's overshoot holds window_high up for the first 20 us at slow.
+XMlowp window_low IX_DAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlown window_low gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.65 l=10 ad=0.189 as=0.189 pd=1.88 ps=1.88
-XMhighp window_high mirror_x VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhighp window_high IX_DAC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhighn window_high gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=10 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * below_high = not window_high
@@ -153,7 +155,6 @@ Cw_tail_ox tail_ox VSS 2f
 Cw_tail_oh tail_oh VSS 2f
 Cw_start start VSS 2f
 Cw_settling settling VSS 1f
-Cw_mirror_x mirror_x VSS 1f
 Cw_window_low window_low VSS 1f
 Cw_window_high window_high VSS 1f
 Cw_ready READY VSS 5f

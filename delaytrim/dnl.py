@@ -72,7 +72,17 @@ def figures(width):
     result["mean_step_ns"] = (width[-1] - width[0]) / (CODES - 1) * 1e9
     result["dnl_max_lsb"] = dnl
     result["min_step_ns"] = smallest * 1e9
+    result.update(step_errors(width))
     return result
+
+
+def step_errors(width):
+    """Each step's error, step / mean step - 1 in LSB, named by the code it starts from."""
+    width = np.asarray(width, dtype=float)
+    linearity(width)
+    steps = np.diff(width)
+    mean = (width[-1] - width[0]) / (CODES - 1)
+    return {f"step_{code:02d}_lsb": float(step / mean - 1) for code, step in enumerate(steps)}
 
 
 def evaluate(table):

@@ -66,61 +66,73 @@ def vline(x, y1, y2, layer="met2", width=0.3):
 
 
 # Current-source array
-# Every column is one diffusion stripe through two gate rows of W/L = 1/10 um each, with
-# contact regions T (top), M (between the gates) and B (bottom). A string column leaves M
-# uncontacted, so its two devices are in series; a pair column has two units on one drain.
+# Every column is one diffusion stripe through two gate rows of W/L = 3/20 um each, with
+# contact regions T (top), M (between the gates) and B (bottom). A pair column has two units
+# on one drain at M; a split column has its upper unit's drain at T and its lower one's at B.
 
-PITCH = 1.5
-X_FIRST = 2.0
+PITCH = 3.6
+X_FIRST = 3.0
 Y_B = (0.0, 2.5)
-Y_LOWER = (2.5, 12.5)
-Y_UPPER = (14.9, 24.9)
-Y_T = (24.9, 26.9)
+Y_LOWER = (2.5, 22.5)
+Y_UPPER = (25.5, 45.5)
+Y_T = (45.5, 47.5)
 TRACKS = {
-    "T": {"VDD": 25.4, "ub0": 26.0, "ub1": 26.6},
-    "M": {"VDD": 13.1, "ub2": 13.7, "ub3": 14.3},
-    "B": {"VDD": 0.3, "ub1": 0.9, "uz": 1.5, "IBIAS": 2.1},
+    "T": {"VDD": 46.0, "ub0": 46.6, "ub1": 47.2},
+    "M": {"VDD": 23.1, "ub2": 23.7, "ub3": 24.3, "IBIAS": 24.9},
+    "B": {"VDD": 0.3, "uz": 0.9},
 }
-CONTACTS = {"T": (25.1, 26.755), "M": (12.74, 14.66), "B": (0.15, 2.36)}
-STRIP = {"T": (25.015, 26.685), "M": (12.655, 14.525), "B": (0.065, 2.275)}
+CONTACTS = {"T": (45.7, 47.355), "M": (22.74, 25.26), "B": (0.15, 2.36)}
 
-# column kinds, by the nets at T, M and B (None: no contact)
+# column kinds, by the nets at T, M and B
 KINDS = {
     "dummy": ("VDD", "VDD", "VDD"),
     "pair": ("VDD", "{net}", "VDD"),
-    "string": ("VDD", None, "{net}"),
-    "upper": ("{net}", "VDD", "VDD"),
-    "lower": ("VDD", "VDD", "{net}"),
+    "split": ("{top}", "VDD", "{bottom}"),
 }
 
-# one side of the array from the centre outwards; the other side mirrors it
+# One side of the array from the centre outwards; the other side mirrors it. The bias
+# diode's columns are 6% wider, as in the schematic.
 SIDE = [
-    ("pair", "ub2", 1.0), ("pair", "ub3", 1.0), ("string", "IBIAS", 1.0),
-    ("string", "uz", 1.0), ("pair", "ub3", 1.0), ("string", "IBIAS", 1.0),
-    ("string", "uz", 0.85), ("string", "IBIAS", 1.0), ("string", "uz", 1.0),
-    ("string", "IBIAS", 1.0), ("dummy", "", 1.0), ("dummy", "", 1.0),
+    ("pair", "ub2", 3.0), ("pair", "ub3", 3.0), ("pair", "IBIAS", 3.18),
+    ("pair", "ub3", 3.0), ("dummy", "", 1.0),
 ]
-CENTRE = [("upper", "ub1", 1.0), ("upper", "ub0", 1.0), ("lower", "ub1", 1.0)]
+CENTRE = [("split", "ub1/uz", 3.0), ("split", "ub0/uz", 3.0), ("split", "ub1/uz", 3.0)]
 COLUMNS = list(reversed(SIDE)) + CENTRE + SIDE
-BUS = {"ub0": 43.6, "ub1": 44.3, "ub2": 45.0, "ub3": 45.7, "uz": 46.4, "VDD": 47.1}
 
-x_last = X_FIRST + PITCH * (len(COLUMNS) - 1)
+# N-tap islands in the M region, in four widened gaps placed symmetrically, keep every
+# p-diffusion within 15 um of a well tap (latch-up) on gate rows 20 um long.
+TAP_BEFORE = (3, 6, 7, 10)
+TAP_GAP = 1.0
+
+# everything right of the array sits 10.2 um further right than beside the first, narrower array
+DX = 10.2
+BUS = {"ub0": 53.8, "ub1": 54.5, "ub2": 55.2, "ub3": 55.9, "uz": 56.6, "VDD": 57.3}
+
+
+def column_x(column):
+    return X_FIRST + PITCH * column + TAP_GAP * sum(1 for before in TAP_BEFORE if column >= before)
+
+
+x_last = column_x(len(COLUMNS) - 1)
 reach = {}
 for column, (kind, net, width) in enumerate(COLUMNS):
-    x = X_FIRST + PITCH * column
+    x = column_x(column)
     box("diff", x - width / 2, Y_B[0], x + width / 2, Y_T[1])
+    box("psdm", x - width / 2 - 0.3, Y_B[0] - 0.125, x + width / 2 + 0.3, Y_T[1] + 0.125)
+    top_net, _, bottom_net = net.partition("/")
     for region, pattern in zip("TMB", KINDS[kind]):
-        if pattern is None:
-            continue
-        name = pattern.format(net=net)
-        licon_column(x, *CONTACTS[region])
-        box("li", x - 0.165, STRIP[region][0], x + 0.165, STRIP[region][1])
+        name = pattern.format(net=net, top=top_net, bottom=bottom_net)
+        first, last = CONTACTS[region]
+        for offset in (-1.0, 0.0, 1.0):
+            licon_column(x + offset, first, last)
+        li_end = max(first + 0.34 * int((last - first) / 0.34 + 1e-6), max(TRACKS[region].values()))
+        box("li", x - 1.165, first - 0.085, x + 1.165, li_end + 0.085)
         mcon(x, TRACKS[region][name])
         reach.setdefault((region, name), []).append(x)
 
 # gate rows, contacted at the left end
-POLY_LEFT = X_FIRST - 0.5 - 0.785
-POLY_RIGHT = x_last + 0.5 + 0.785
+POLY_LEFT = X_FIRST - COLUMNS[0][2] / 2 - 0.785
+POLY_RIGHT = x_last + COLUMNS[-1][2] / 2 + 0.785
 GATE_CONTACT = POLY_LEFT + 0.185
 for y1, y2 in (Y_LOWER, Y_UPPER):
     box("poly", POLY_LEFT, y1, POLY_RIGHT, y2)
@@ -131,7 +143,7 @@ for y1, y2 in (Y_LOWER, Y_UPPER):
     while y <= y2 - 0.3:
         mcon(GATE_CONTACT, y)
         y += 0.5
-vline(GATE_CONTACT, TRACKS["B"]["IBIAS"] - 0.15, Y_UPPER[1] - 0.1, "met1")
+vline(GATE_CONTACT, Y_LOWER[0] + 0.1, Y_UPPER[1] - 0.1, "met1")
 label("IBIAS", GATE_CONTACT, 8.0)
 
 # horizontal tracks on met1, each to its own bus line on met2
@@ -141,19 +153,27 @@ for region, tracks in TRACKS.items():
         if name == "IBIAS":
             hline(y, GATE_CONTACT - 0.15, max(reach[(region, name)]) + 0.3)
             continue
-        hline(y, X_FIRST - 0.6, BUS[name] + 0.2)
+        hline(y, X_FIRST - COLUMNS[0][2] / 2 - 0.1, BUS[name] + 0.2)
         via(BUS[name], y)
         bus_span[name].append(y)
 
-box("psdm", X_FIRST - 0.625, Y_B[0] - 0.125, x_last + 0.625, Y_T[1] + 0.125)
-box("lvtn", X_FIRST - 0.8, Y_B[0] - 0.3, x_last + 0.8, Y_T[1] + 0.3)
+box("lvtn", POLY_LEFT, Y_B[0] - 0.3, POLY_RIGHT, Y_T[1] + 0.3)
+
+for before in TAP_BEFORE:
+    x = (column_x(before - 1) + column_x(before)) / 2
+    box("tap", x - 0.21, Y_LOWER[1] + 0.3, x + 0.21, Y_UPPER[0] - 0.3)
+    box("nsdm", x - 0.335, Y_LOWER[1] + 0.175, x + 0.335, Y_UPPER[0] - 0.175)
+    licon_column(x, Y_LOWER[1] + 0.5, Y_UPPER[0] - 0.5)
+    box("li", x - 0.165, Y_LOWER[1] + 0.415, x + 0.165, Y_UPPER[0] - 0.415)
+    mcon(x, TRACKS["M"]["VDD"])
 
 # Steering switches
 # One diffusion a group: VTH contact, switch to VTH, drain node, switch to VSS, VSS contact.
 # The gates jog over the drain column to their contacts above and below the diffusion.
 
-XA, XB, XC = 49.0, 49.72, 50.44
-GROUPS = [("ub3", 3.3, 8.0), ("ub2", 13.0, 4.0), ("uz", 18.7, 3.0), ("ub1", 23.4, 2.0), ("ub0", 27.1, 1.0)]
+XA, XB, XC = 49.0 + DX, 49.72 + DX, 50.44 + DX
+# the drain lines of ub1 and ub0 pass above the array's M-region tracks
+GROUPS = [("ub3", 3.3, 8.0), ("ub2", 13.0, 4.0), ("uz", 18.7, 3.0), ("ub1", 26.2, 2.0), ("ub0", 29.9, 1.0)]
 INVERTERS = {}
 for net, y0, width in GROUPS:
     y1 = y0 + width
@@ -190,8 +210,8 @@ for net, span in bus_span.items():
 # PMOS in the well beside the switches, NMOS outside it; the gate contacts sit on the
 # CODE line below each group and the drains reach the complement line above it.
 
-XP_SOURCE, XP_GATE, XP_DRAIN = 52.0, 52.685, 53.37
-XN_DRAIN, XN_GATE, XN_SOURCE = 55.6, 55.86, 56.12
+XP_SOURCE, XP_GATE, XP_DRAIN = 52.0 + DX, 52.685 + DX, 53.37 + DX
+XN_DRAIN, XN_GATE, XN_SOURCE = 55.6 + DX, 55.86 + DX, 56.12 + DX
 for bit in range(4):
     y0, y1, middle = INVERTERS[f"ub{bit}"]
     low, high = y0 - 0.525, y1 + 0.525
@@ -234,10 +254,10 @@ hline(y0 - 0.525, XB - 0.2, XP_SOURCE + 0.2)
 mcon(XP_SOURCE, y0 - 0.525)
 label("VDD", XP_SOURCE - 0.3, y0 - 0.525)
 
-box("psdm", XA - 0.27, 2.0, XP_DRAIN + 0.27, 29.0)
-box("lvtn", XA - 0.5, 2.0, XP_DRAIN + 0.5, 29.0)
-box("nsdm", XN_DRAIN - 0.27, 2.0, XN_SOURCE + 0.27, 29.0)
-box("lvtn", XN_DRAIN - 0.3, 2.0, XN_SOURCE + 0.3, 29.0)
+box("psdm", XA - 0.27, 2.0, XP_DRAIN + 0.27, 32.0)
+box("lvtn", XA - 0.5, 2.0, XP_DRAIN + 0.5, 32.0)
+box("nsdm", XN_DRAIN - 0.27, 2.0, XN_SOURCE + 0.27, 32.0)
+box("lvtn", XN_DRAIN - 0.3, 2.0, XN_SOURCE + 0.3, 32.0)
 
 # Wells and rings
 # The n-tap ring ties the well to VDD; the p-tap ring around the block is VSS.
@@ -262,7 +282,7 @@ def tap_ring(x1, y1, x2, y2, implant):
                 y += 0.34
 
 
-NWELL = (-1.0, -0.95, 54.9, 29.8)
+NWELL = (-1.0, -0.95, 54.9 + DX, 50.4)
 box("nwell", *NWELL)
 tap_ring(NWELL[0] + 0.4, NWELL[1] + 0.4, NWELL[2] - 0.4, NWELL[3] - 0.4, "nsdm")
 box("li", XP_SOURCE - 0.165, 2.0, XP_SOURCE + 0.165, NWELL[3] - 0.4)
@@ -282,7 +302,7 @@ RES_RIGHT = RES_LEFT + RES_LENGTH + 2 * HEAD
 RES_PITCH = 1.17
 RES_TOP = -3.635
 SEGMENTS = ["dummy", "R0", "dummy", "R1", "dummy", "R2", "dummy", "R3", "dummy"]
-RING = (-2.2, -14.8, 76.2, 31.2)
+RING = (-2.2, -14.8, 76.2, 51.8)
 centres = [RES_TOP - RES_PITCH * row for row in range(len(SEGMENTS))]
 for name, y in zip(SEGMENTS, centres):
     box("poly", RES_LEFT, y - 0.345, RES_RIGHT, y + 0.345)
@@ -308,7 +328,7 @@ for upper, lower, x in (("R0", "R1", JOIN_LEFT), ("R2", "R3", JOIN_LEFT), ("R1",
 box("li", RES_RIGHT, row["R3"] - 0.345, RING[2], row["R3"] + 0.345)
 
 # VTH from the switch column down to R0
-VTH_X = 48.3
+VTH_X = 48.3 + DX
 VTH_Y = -2.2
 mcon(XA, 2.0)
 hline(2.0, VTH_X - 0.2, XA + 0.2)
@@ -318,15 +338,15 @@ via(VTH_X, VTH_Y)
 hline(VTH_Y, VTH_X - 0.2, JOIN_RIGHT + 0.15)
 vline(JOIN_RIGHT, row["R0"] - 0.15, VTH_Y, "met1")
 mcon(JOIN_RIGHT, row["R0"])
-label("VTH", 60.0, VTH_Y)
+label("VTH", 66.0, VTH_Y)
 
 tap_ring(*RING, "psdm")
 box("li", XN_SOURCE - 0.165, 2.0, XN_SOURCE + 0.8, RING[3])
 
 # p-tap beside the NMOS column, which is far from the ring
-box("tap", XN_SOURCE + 0.43, 2.0, XN_SOURCE + 0.84, 29.0)
-box("psdm", XN_SOURCE + 0.305, 1.875, XN_SOURCE + 0.965, 29.125)
-licon_column(XN_SOURCE + 0.635, 2.3, 28.7)
+box("tap", XN_SOURCE + 0.43, 2.0, XN_SOURCE + 0.84, 32.0)
+box("psdm", XN_SOURCE + 0.305, 1.875, XN_SOURCE + 0.965, 32.125)
+licon_column(XN_SOURCE + 0.635, 2.3, 31.7)
 box("boundary", RING[0] - 0.5, RING[1] - 0.5, RING[2] + 0.5, RING[3] + 0.5)
 
 layout.write(sys.argv[1])

@@ -86,6 +86,30 @@ def test_worst_step_in_either_order(tmp_path, early, late):
     assert figures["min_step_ns"] == pytest.approx(73.33, abs=0.01)
 
 
+def test_step_errors_of_a_long_step(tmp_path):
+    # step 7 to 8 is 200 ns among 133.3 ns steps, mean 137.8 ns: +0.452 there, -0.032 elsewhere
+    figures = figures_of(record(tmp_path, with_step(7, 66.67e-9)))
+    assert figures["step_07_lsb"] == pytest.approx(0.4516, abs=1e-3)
+    assert figures["step_06_lsb"] == pytest.approx(-0.0323, abs=1e-3)
+    assert figures["step_08_lsb"] == pytest.approx(-0.0323, abs=1e-3)
+    assert len([name for name in figures if name.startswith("step_")]) == 15
+
+
+def test_step_errors_keep_their_sign():
+    # step 3 to 4 is 50 ns short, and the last step 50 ns long, so the mean stays 133.3 ns
+    width = np.arange(16) * 133.333e-9 + 500e-9
+    width[4:15] -= 50e-9
+    errors = dnl.step_errors(width)
+    assert errors["step_03_lsb"] == pytest.approx(-0.375, abs=1e-3)
+    assert errors["step_14_lsb"] == pytest.approx(0.375, abs=1e-3)
+    assert errors["step_07_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_step_errors_need_sixteen_widths():
+    with pytest.raises(MeasureError, match="widths"):
+        dnl.step_errors(np.arange(15) * 133e-9)
+
+
 def test_widths_that_ignore_code(tmp_path):
     with pytest.raises(MeasureError, match="mean step"):
         figures_of(record(tmp_path, np.full(16, 15e-9) + np.arange(16) * 0.04e-9))
