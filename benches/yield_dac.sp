@@ -1,7 +1,7 @@
 yield_dac: DAC copies on their own bias sources, VTH at CODE 0 and at each bit alone
 
 * Every copy draws its own mismatch. The run starts from zero with uic, as dac_steps does. Each
-* bias source starts at 1 uA, as the reference's start-up injector does, because the 3/20 um units'
+* bias source starts at 1 uA, as the reference's start-up injector does, because the 3.5/20 um units'
 * gates took past 80 us to slew down on 40 nA alone. What remains of the settling at 60 us is
 * common to every copy, so the sigmas across copies do not see it.
 Vsupply supply 0 pwl(0 0 10u {vdd})

@@ -12,37 +12,37 @@ XMPI2 codeb2 CODE2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0
 XMNI3 codeb3 CODE3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPI3 codeb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Unit W/L = 3/20 um, six times the first unit's area, holds every step under 0.1 LSB sigma
+* Unit W/L = 3.5/20 um, seven times the first unit's area, holds every step under 0.1 LSB sigma
 * of mismatch at slow. W/L rose 1.5 times with it, so the units sit a little deeper in weak
 * inversion and keep their headroom; L = 20 um is the longest that the model bins take.
 
 * bias diode, four units 6% wider so that a unit still carries the first design's 10 nA
-XMD0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
-XMD1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
-XMD2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
-XMD3 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.18 l=20 ad=0.9222 as=0.9222 pd=6.94 ps=6.94
+XMD0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD1 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD2 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD3 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
 
 * N0 as three units, 3 against the 2.99 set from the comparator's delay
-XMZ0 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMZ1 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMZ2 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMZ0 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ1 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ2 uz IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * binary units, one drain node a bit
-XMUB0_0 ub0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB1_0 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB1_1 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB2_0 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB2_1 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB2_2 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB2_3 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_0 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_1 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_2 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_3 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_4 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_5 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_6 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMUB3_7 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUB0_0 ub0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_0 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_1 ub1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_0 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_1 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_2 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_3 ub2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_0 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_1 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_2 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_3 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_4 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_5 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_6 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_7 ub3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * dummies, gates on the shared IBIAS poly, narrow to keep their load off the bias node
 XMDUM0 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -98,12 +98,12 @@ XMinjh gate_ph start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.122 as=
 * while start is high, and the diode brings it back within a few us of start falling. At L = 2 um
 * and more it also delayed READY at slow (52.3 us against 51.9 us without it, 54.1 us at 8 um).
 XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* The DAC's gate on IX_DAC holds about 10 pF of 3/20 um units, which the supply ramp lifts
+* The DAC's gate on IX_DAC holds about 13 pF of 3.5/20 um units, which the supply ramp lifts
 * to VDD and the sink alone slewed down at 10 mV/us at slow, past 80 us. This injector pulls
 * it down while start is high. Its length sets where the gate is left when start falls, and the
-* settling tail after that is slow (about 8 us at slow), so L was set by the first_pulse bench.
-* Shorter injectors left the first pulse long at every corner, longer ones left it short at slow.
-XMinjd IX_DAC start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* settling tail after that is slow (about 8 us at slow), so L was set by the first_pulse bench
+* at all three corners. At 1 um the first pulse ran long, at 4.5 and 5 um short at tt and slow.
+XMinjd IX_DAC start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READY window
 * The PMOS side of the window copies the DAC's own bias diode from IX_DAC, so READY also waits

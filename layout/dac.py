@@ -66,11 +66,11 @@ def vline(x, y1, y2, layer="met2", width=0.3):
 
 
 # Current-source array
-# Every column is one diffusion stripe through two gate rows of W/L = 3/20 um each, with
+# Every column is one diffusion stripe through two gate rows of W/L = 3.5/20 um each, with
 # contact regions T (top), M (between the gates) and B (bottom). A pair column has two units
 # on one drain at M; a split column has its upper unit's drain at T and its lower one's at B.
 
-PITCH = 3.6
+PITCH = 4.1
 X_FIRST = 3.0
 Y_B = (0.0, 2.5)
 Y_LOWER = (2.5, 22.5)
@@ -93,10 +93,10 @@ KINDS = {
 # One side of the array from the centre outwards; the other side mirrors it. The bias
 # diode's columns are 6% wider, as in the schematic.
 SIDE = [
-    ("pair", "ub2", 3.0), ("pair", "ub3", 3.0), ("pair", "IBIAS", 3.18),
-    ("pair", "ub3", 3.0), ("dummy", "", 1.0),
+    ("pair", "ub2", 3.5), ("pair", "ub3", 3.5), ("pair", "IBIAS", 3.71),
+    ("pair", "ub3", 3.5), ("dummy", "", 1.0),
 ]
-CENTRE = [("split", "ub1/uz", 3.0), ("split", "ub0/uz", 3.0), ("split", "ub1/uz", 3.0)]
+CENTRE = [("split", "ub1/uz", 3.5), ("split", "ub0/uz", 3.5), ("split", "ub1/uz", 3.5)]
 COLUMNS = list(reversed(SIDE)) + CENTRE + SIDE
 
 # N-tap islands in the M region, in four widened gaps placed symmetrically, keep every
@@ -104,9 +104,9 @@ COLUMNS = list(reversed(SIDE)) + CENTRE + SIDE
 TAP_BEFORE = (3, 6, 7, 10)
 TAP_GAP = 1.0
 
-# everything right of the array sits 10.2 um further right than beside the first, narrower array
-DX = 10.2
-BUS = {"ub0": 53.8, "ub1": 54.5, "ub2": 55.2, "ub3": 55.9, "uz": 56.6, "VDD": 57.3}
+# everything right of the array sits 16.2 um further right than beside the first, narrower array
+DX = 16.2
+BUS = {"ub0": 59.8, "ub1": 60.5, "ub2": 61.2, "ub3": 61.9, "uz": 62.6, "VDD": 63.3}
 
 
 def column_x(column):
@@ -123,10 +123,11 @@ for column, (kind, net, width) in enumerate(COLUMNS):
     for region, pattern in zip("TMB", KINDS[kind]):
         name = pattern.format(net=net, top=top_net, bottom=bottom_net)
         first, last = CONTACTS[region]
-        for offset in (-1.0, 0.0, 1.0):
+        spread = 1.0 if width > 2 else 0.0
+        for offset in (-spread, 0.0, spread):
             licon_column(x + offset, first, last)
         li_end = max(first + 0.34 * int((last - first) / 0.34 + 1e-6), max(TRACKS[region].values()))
-        box("li", x - 1.165, first - 0.085, x + 1.165, li_end + 0.085)
+        box("li", x - spread - 0.165, first - 0.085, x + spread + 0.165, li_end + 0.085)
         mcon(x, TRACKS[region][name])
         reach.setdefault((region, name), []).append(x)
 
@@ -338,7 +339,7 @@ via(VTH_X, VTH_Y)
 hline(VTH_Y, VTH_X - 0.2, JOIN_RIGHT + 0.15)
 vline(JOIN_RIGHT, row["R0"] - 0.15, VTH_Y, "met1")
 mcon(JOIN_RIGHT, row["R0"])
-label("VTH", 66.0, VTH_Y)
+label("VTH", 70.0, VTH_Y)
 
 tap_ring(*RING, "psdm")
 box("li", XN_SOURCE - 0.165, 2.0, XN_SOURCE + 0.8, RING[3])
