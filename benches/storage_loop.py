@@ -12,6 +12,10 @@ import numpy as np
 # device whose gate closes each loop, and the store node that drives it
 LOOPS = {"first": ("XM8", "vs"), "second": ("XMO", "g2")}
 
+# The storage timer runs from a PMOS copy as the ramp's XMTM is. An ideal source has no
+# compliance and left ITIMER far above VDD in the operating point.
+TIMER_COPY = "sky130_fd_pr__pfet_01v8_lvt w=2.6 l=8 ad=0.754 as=0.754 pd=5.78 ps=5.78 mult=4 m=4"
+
 
 def comparator_text(netlist):
     found = re.search(r"^\.subckt comparator .*?^\.ends comparator\s*$", netlist, re.M | re.S | re.I)
@@ -60,7 +64,9 @@ def deck(header, netlist):
         parts += [
             f"Ibias_{name} ibias_{name} 0 100n",
             f"Vinject_{name} inject_{name} 0 dc 0 ac 1",
-            f"Itimer_{name} vdd itimer_{name} 9.6n",
+            f"Itimer_ref_{name} timer_ref_{name} 0 9.6n",
+            f"XMtimer_ref_{name} timer_ref_{name} timer_ref_{name} vdd vdd {TIMER_COPY}",
+            f"XMtimer_{name} itimer_{name} timer_ref_{name} vdd vdd {TIMER_COPY}",
             f"X{name} vdd 0 ibias_{name} inp inn burst az out_{name} itimer_{name} inject_{name} comparator_{name}",
             f"Cload_{name} out_{name} 0 5f",
         ]
