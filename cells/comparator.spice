@@ -84,10 +84,10 @@ XSBtail tail burstb burst_tail VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 a
 XSIT g1 store INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSIR g1 rsel INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Threshold load. VTH has only about 0.1 pF of its own behind R_L's 0.89 MOhm. When storage
-* starts, the input switch moves XM1's gate from the ramp onto VTH, and 100 ns later the burst's
-* tail step couples through both gates, which moved VTH by -6 and +7 mV at slow and +19 mV at tt.
-* 1 pF cuts that tenfold and still settles VTH within 1 us of a code step.
+* Threshold load. VTH has only about 0.1 pF of its own behind R_L's 0.89 MOhm, and the start
+* of storage (XM1's gate moved onto VTH) and the burst's tail step 90 ns later kicked it by
+* several mV, which the solver once took to a false solution at 1.8 V (failure note "VTH kicked
+* at the start of storage"). 1 pF cuts the kick tenfold and settles VTH within about 1 us.
 XCTH INN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * input pair, wide for a low source-gate drop at the slow corner
