@@ -37,19 +37,19 @@ def test_known_answer_fast_die_measured_elsewhere():
 
 
 def test_picks_short_rather_than_long():
-    # TRIM 7 leaves code 15 1.94% short and TRIM 8 1.81% long. Aimed 0.12% short, 7 is the
+    # TRIM 7 leaves code 15 1.92% short and TRIM 8 1.83% long. Aimed 0.06% short, 7 is the
     # nearer; without the aim 8 would be.
-    scale = (0.9806 * 2500 - 153.3) / (133.333 * (N0 + 15))
+    scale = (0.9808 * 2500 - 153.3) / (133.333 * (N0 + 15))
     w0, w15 = widths(scale, 153.3, 7)
-    assert w15 == pytest.approx(0.9806 * 2500, rel=1e-4)
-    assert trim.predict(w0, w15, 7, 8, N0)[15] == pytest.approx(1.0181 * 2500, rel=1e-3)
+    assert w15 == pytest.approx(0.9808 * 2500, rel=1e-4)
+    assert trim.predict(w0, w15, 7, 8, N0)[15] == pytest.approx(1.0183 * 2500, rel=1e-3)
     picked, predicted = trim.pick(w0, w15, 7, N0)
     assert picked == 7
     assert predicted[15] == pytest.approx(w15, rel=1e-9)
 
 
 def test_aim_decides_between_neighbours(monkeypatch):
-    scale = (0.9806 * 2500 - 153.3) / (133.333 * (N0 + 15))
+    scale = (0.9808 * 2500 - 153.3) / (133.333 * (N0 + 15))
     monkeypatch.setattr(trim, "AIM_SHORT", 0.0)
     assert trim.pick(*widths(scale, 153.3, 7), 7, N0)[0] == 8
 
