@@ -16,48 +16,68 @@ XMPI3 codeb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0
 * of mismatch at slow. W/L rose 1.5 times with it, so the units sit a little deeper in weak
 * inversion and keep their headroom; L = 20 um is the longest that the model bins take.
 
+* Every unit has its own cascode of 3.5/1 um (3.71/1 um on the diode), gate on IBIAS, which
+* holds the unit's source-drain drop at about 0.1 V whatever the supply.
+
 * bias diode, four units 6% wider so that a unit still carries the first design's 10 nA
-XMD0 xd IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
-XMD1 xd IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
-XMD2 xd IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
-XMD3 xd IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD0 xd0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD0C IBIAS IBIAS xd0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=1 ad=1.076 as=1.076 pd=8 ps=8
+XMD1 xd1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD1C IBIAS IBIAS xd1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=1 ad=1.076 as=1.076 pd=8 ps=8
+XMD2 xd2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD2C IBIAS IBIAS xd2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=1 ad=1.076 as=1.076 pd=8 ps=8
+XMD3 xd3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8
+XMD3C IBIAS IBIAS xd3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=1 ad=1.076 as=1.076 pd=8 ps=8
 
 * N0 as three units, 3 against the 2.99 set from the comparator's delay
-XMZ0 uzc IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMZ1 uzc IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMZ2 uzc IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ0 uzc0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ0C uz IBIAS uzc0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ1 uzc1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ1C uz IBIAS uzc1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ2 uzc2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMZ2C uz IBIAS uzc2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * binary units, one drain node a bit
-XMUB0_0 ub0c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB1_0 ub1c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB1_1 ub1c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB2_0 ub2c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB2_1 ub2c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB2_2 ub2c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB2_3 ub2c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_0 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_1 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_2 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_3 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_4 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_5 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_6 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMUB3_7 ub3c IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
-
-* cascodes, gate on IBIAS, 20 times a unit's W/L for each unit they carry, so that each unit
-* and the diode sit at the same source-drain drop of about 0.1 V whatever the supply
-XMDC IBIAS IBIAS xd VDD sky130_fd_pr__pfet_01v8_lvt w=14.84 l=1 ad=4.3 as=4.3 pd=29.7 ps=29.7
-XMZC uz IBIAS uzc VDD sky130_fd_pr__pfet_01v8_lvt w=10.5 l=1 ad=3.05 as=3.05 pd=21.6 ps=21.6
-XMB0C ub0 IBIAS ub0c VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMB1C ub1 IBIAS ub1c VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.6 ps=14.6
-XMB2C ub2 IBIAS ub2c VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.6 ps=28.6
-XMB3C ub3 IBIAS ub3c VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=1 ad=8.12 as=8.12 pd=56.6 ps=56.6
+XMUB0_0 ub0c0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB0_0C ub0 IBIAS ub0c0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_0 ub1c0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_0C ub1 IBIAS ub1c0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_1 ub1c1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB1_1C ub1 IBIAS ub1c1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_0 ub2c0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_0C ub2 IBIAS ub2c0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_1 ub2c1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_1C ub2 IBIAS ub2c1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_2 ub2c2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_2C ub2 IBIAS ub2c2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_3 ub2c3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB2_3C ub2 IBIAS ub2c3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_0 ub3c0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_0C ub3 IBIAS ub3c0 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_1 ub3c1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_1C ub3 IBIAS ub3c1 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_2 ub3c2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_2C ub3 IBIAS ub3c2 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_3 ub3c3 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_3C ub3 IBIAS ub3c3 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_4 ub3c4 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_4C ub3 IBIAS ub3c4 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_5 ub3c5 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_5C ub3 IBIAS ub3c5 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_6 ub3c6 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_6C ub3 IBIAS ub3c6 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_7 ub3c7 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=20 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMUB3_7C ub3 IBIAS ub3c7 VDD sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * dummies, gates on the shared IBIAS poly, narrow to keep their load off the bias node
 XMDUM0 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDUM1 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDUM2 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDUM3 VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM0C VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM1C VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM2C VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDUM3C VDD IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * steering switches, one unit's pair repeated for each unit of a bit
 XSVZ_0 VTH VSS uz VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -66,35 +66,33 @@ def vline(x, y1, y2, layer="met2", width=0.3):
 
 
 # Current-source array
-# Every column is one diffusion stripe through two gate rows of W/L = 3.5/20 um each, with
-# contact regions T (top), M (between the gates) and B (bottom). A pair column has two units
-# on one drain at M; a split column has its upper unit's drain at T and its lower one's at B.
+# Every column is one diffusion stripe through four gate rows: a 3.5/1 um cascode at each end
+# and two units of 3.5/20 um between them, whose sources share the contact region M. A unit's
+# drain meets its cascode's source in a 0.4 um gap with no contact, and the cascodes' drains
+# are the contact regions T (top) and B (bottom). A pair column has both units on one net, a
+# split column its upper unit on one net and its lower one on another.
 
 PITCH = 4.1
 X_FIRST = 3.0
 Y_B = (0.0, 2.5)
-Y_LOWER = (2.5, 22.5)
+Y_CASCODE_LOWER = (2.5, 3.5)
+Y_LOWER = (3.9, 23.9)
 Y_UPPER = (25.5, 45.5)
-Y_T = (45.5, 47.5)
+Y_CASCODE_UPPER = (45.9, 46.9)
+Y_T = (46.9, 50.2)
+GATE_ROWS = (Y_CASCODE_LOWER, Y_LOWER, Y_UPPER, Y_CASCODE_UPPER)
 TRACKS = {
-    "T": {"VDD": 46.0, "ub0": 46.6, "ub1": 47.2},
-    "M": {"VDD": 23.1, "ub2": 23.7, "ub3": 24.3, "IBIAS": 24.9},
-    "B": {"VDD": 0.3, "uz": 0.9},
+    "T": {"IBIAS": 47.4, "ub3": 47.9, "ub2": 48.4, "ub1": 48.9, "ub0": 49.4, "VDD": 49.9},
+    "M": {"VDD": 24.7},
+    "B": {"VDD": 0.3, "uz": 0.8, "ub2": 1.3, "ub3": 1.8, "IBIAS": 2.3},
 }
-CONTACTS = {"T": (45.7, 47.355), "M": (22.74, 25.26), "B": (0.15, 2.36)}
-
-# column kinds, by the nets at T, M and B
-KINDS = {
-    "dummy": ("VDD", "VDD", "VDD"),
-    "pair": ("VDD", "{net}", "VDD"),
-    "split": ("{top}", "VDD", "{bottom}"),
-}
+CONTACTS = {"T": (47.1, 50.055), "M": (24.14, 25.26), "B": (0.15, 2.36)}
 
 # One side of the array from the centre outwards; the other side mirrors it. The bias
 # diode's columns are 6% wider, as in the schematic.
 SIDE = [
     ("pair", "ub2", 3.5), ("pair", "ub3", 3.5), ("pair", "IBIAS", 3.71),
-    ("pair", "ub3", 3.5), ("dummy", "", 1.0),
+    ("pair", "ub3", 3.5), ("dummy", "VDD", 1.0),
 ]
 CENTRE = [("split", "ub1/uz", 3.5), ("split", "ub0/uz", 3.5), ("split", "ub1/uz", 3.5)]
 COLUMNS = list(reversed(SIDE)) + CENTRE + SIDE
@@ -120,10 +118,9 @@ for column, (kind, net, width) in enumerate(COLUMNS):
     box("diff", x - width / 2, Y_B[0], x + width / 2, Y_T[1])
     box("psdm", x - width / 2 - 0.3, Y_B[0] - 0.125, x + width / 2 + 0.3, Y_T[1] + 0.125)
     top_net, _, bottom_net = net.partition("/")
-    for region, pattern in zip("TMB", KINDS[kind]):
-        name = pattern.format(net=net, top=top_net, bottom=bottom_net)
+    spread = 1.0 if width > 2 else 0.0
+    for region, name in zip("TMB", (top_net, "VDD", bottom_net or top_net)):
         first, last = CONTACTS[region]
-        spread = 1.0 if width > 2 else 0.0
         for offset in (-spread, 0.0, spread):
             licon_column(x + offset, first, last)
         li_end = max(first + 0.34 * int((last - first) / 0.34 + 1e-6), max(TRACKS[region].values()))
@@ -131,20 +128,28 @@ for column, (kind, net, width) in enumerate(COLUMNS):
         mcon(x, TRACKS[region][name])
         reach.setdefault((region, name), []).append(x)
 
+    # A dummy's gap between unit and cascode is contacted and tied to its end region, so that
+    # both its devices are shorted and drop out of LVS.
+    if kind == "dummy":
+        for gap, end in ((Y_LOWER[0] - 0.2, CONTACTS["B"][0]), (Y_UPPER[1] + 0.2, CONTACTS["T"][1])):
+            square("licon", x, gap, 0.17)
+            box("li", x - 0.165, gap - 0.085, x + 0.165, gap + 0.085)
+            box("li", x - 0.165, gap, x + 0.165, end)
+
 # gate rows, contacted at the left end
 POLY_LEFT = X_FIRST - COLUMNS[0][2] / 2 - 0.785
 POLY_RIGHT = x_last + COLUMNS[-1][2] / 2 + 0.785
 GATE_CONTACT = POLY_LEFT + 0.185
-for y1, y2 in (Y_LOWER, Y_UPPER):
+for y1, y2 in GATE_ROWS:
     box("poly", POLY_LEFT, y1, POLY_RIGHT, y2)
     box("npc", POLY_LEFT, y1, GATE_CONTACT + 0.185, y2)
     licon_column(GATE_CONTACT, y1 + 0.185, y2 - 0.185)
     box("li", GATE_CONTACT - 0.165, y1 + 0.1, GATE_CONTACT + 0.165, y2 - 0.1)
     y = y1 + 0.3
-    while y <= y2 - 0.3:
+    while y <= y2 - 0.3 + 1e-6:
         mcon(GATE_CONTACT, y)
         y += 0.5
-vline(GATE_CONTACT, Y_LOWER[0] + 0.1, Y_UPPER[1] - 0.1, "met1")
+vline(GATE_CONTACT, TRACKS["B"]["IBIAS"] - 0.15, TRACKS["T"]["IBIAS"] + 0.15, "met1")
 label("IBIAS", GATE_CONTACT, 8.0)
 
 # horizontal tracks on met1, each to its own bus line on met2
@@ -173,7 +178,6 @@ for before in TAP_BEFORE:
 # The gates jog over the drain column to their contacts above and below the diffusion.
 
 XA, XB, XC = 49.0 + DX, 49.72 + DX, 50.44 + DX
-# the drain lines of ub1 and ub0 pass above the array's M-region tracks
 GROUPS = [("ub3", 3.3, 8.0), ("ub2", 13.0, 4.0), ("uz", 18.7, 3.0), ("ub1", 26.2, 2.0), ("ub0", 29.9, 1.0)]
 INVERTERS = {}
 for net, y0, width in GROUPS:
@@ -283,7 +287,7 @@ def tap_ring(x1, y1, x2, y2, implant):
                 y += 0.34
 
 
-NWELL = (-1.0, -0.95, 54.9 + DX, 50.4)
+NWELL = (-1.0, -0.95, 54.9 + DX, Y_T[1] + 2.9)
 box("nwell", *NWELL)
 tap_ring(NWELL[0] + 0.4, NWELL[1] + 0.4, NWELL[2] - 0.4, NWELL[3] - 0.4, "nsdm")
 box("li", XP_SOURCE - 0.165, 2.0, XP_SOURCE + 0.165, NWELL[3] - 0.4)
@@ -303,7 +307,7 @@ RES_RIGHT = RES_LEFT + RES_LENGTH + 2 * HEAD
 RES_PITCH = 1.17
 RES_TOP = -3.635
 SEGMENTS = ["dummy", "R0", "dummy", "R1", "dummy", "R2", "dummy", "R3", "dummy"]
-RING = (-2.2, -14.8, 76.2, 51.8)
+RING = (-2.2, -14.8, 76.2, NWELL[3] + 1.4)
 centres = [RES_TOP - RES_PITCH * row for row in range(len(SEGMENTS))]
 for name, y in zip(SEGMENTS, centres):
     box("poly", RES_LEFT, y - 0.345, RES_RIGHT, y + 0.345)
