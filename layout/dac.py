@@ -74,19 +74,19 @@ def vline(x, y1, y2, layer="met2", width=0.3):
 
 PITCH = 4.1
 X_FIRST = 3.0
-Y_B = (0.0, 2.5)
-Y_CASCODE_LOWER = (2.5, 3.5)
-Y_LOWER = (3.9, 23.9)
-Y_UPPER = (25.5, 45.5)
-Y_CASCODE_UPPER = (45.9, 46.9)
-Y_T = (46.9, 50.2)
+Y_B = (0.0, 2.0)
+Y_CASCODE_LOWER = (2.0, 3.0)
+Y_LOWER = (3.4, 23.4)
+Y_UPPER = (25.0, 45.0)
+Y_CASCODE_UPPER = (45.4, 46.4)
+Y_T = (46.4, 49.2)
 GATE_ROWS = (Y_CASCODE_LOWER, Y_LOWER, Y_UPPER, Y_CASCODE_UPPER)
 TRACKS = {
-    "T": {"IBIAS": 47.4, "ub3": 47.9, "ub2": 48.4, "ub1": 48.9, "ub0": 49.4, "VDD": 49.9},
-    "M": {"VDD": 24.7},
-    "B": {"VDD": 0.3, "uz": 0.8, "ub2": 1.3, "ub3": 1.8, "IBIAS": 2.3},
+    "T": {"ub3": 46.9, "ub2": 47.4, "ub1": 47.9, "ub0": 48.4, "VDD": 48.9},
+    "M": {"VDD": 24.2},
+    "B": {"VDD": 0.3, "uz": 0.8, "ub2": 1.3, "ub3": 1.8},
 }
-CONTACTS = {"T": (47.1, 50.055), "M": (24.14, 25.26), "B": (0.15, 2.36)}
+CONTACTS = {"T": (46.6, 49.055), "M": (23.64, 24.76), "B": (0.15, 1.86)}
 
 # One side of the array from the centre outwards; the other side mirrors it. The bias
 # diode's columns are 6% wider, as in the schematic.
@@ -112,7 +112,6 @@ def column_x(column):
 
 
 x_last = column_x(len(COLUMNS) - 1)
-reach = {}
 for column, (kind, net, width) in enumerate(COLUMNS):
     x = column_x(column)
     box("diff", x - width / 2, Y_B[0], x + width / 2, Y_T[1])
@@ -125,8 +124,20 @@ for column, (kind, net, width) in enumerate(COLUMNS):
             licon_column(x + offset, first, last)
         li_end = max(first + 0.34 * int((last - first) / 0.34 + 1e-6), max(TRACKS[region].values()))
         box("li", x - spread - 0.165, first - 0.085, x + spread + 0.165, li_end + 0.085)
-        mcon(x, TRACKS[region][name])
-        reach.setdefault((region, name), []).append(x)
+        if name != "IBIAS":
+            mcon(x, TRACKS[region][name])
+
+    # The diode's drains have no track. Each reaches its cascode row through a poly contact
+    # in the widened gap beside the column, so the diode's 40 nA runs along the cascode poly,
+    # with a drop of well under 1 mV.
+    if net == "IBIAS":
+        side = 1 if column + 1 in TAP_BEFORE else -1
+        gap_x = (x + column_x(column + side)) / 2
+        for (y1, y2), edge in ((Y_CASCODE_LOWER, CONTACTS["B"][1]), (Y_CASCODE_UPPER, CONTACTS["T"][0])):
+            y = (y1 + y2) / 2
+            square("licon", gap_x, y, 0.17)
+            square("npc", gap_x, y, 0.37)
+            box("li", x + side * (spread - 0.165), edge, gap_x + side * 0.165, y + 0.165 * (1 if edge < y else -1))
 
     # A dummy's gap between unit and cascode is contacted and tied to its end region, so that
     # both its devices are shorted and drop out of LVS.
@@ -149,16 +160,13 @@ for y1, y2 in GATE_ROWS:
     while y <= y2 - 0.3 + 1e-6:
         mcon(GATE_CONTACT, y)
         y += 0.5
-vline(GATE_CONTACT, TRACKS["B"]["IBIAS"] - 0.15, TRACKS["T"]["IBIAS"] + 0.15, "met1")
+vline(GATE_CONTACT, Y_CASCODE_LOWER[0] + 0.1, Y_CASCODE_UPPER[1] - 0.1, "met1")
 label("IBIAS", GATE_CONTACT, 8.0)
 
 # horizontal tracks on met1, each to its own bus line on met2
 bus_span = {net: [] for net in BUS}
 for region, tracks in TRACKS.items():
     for name, y in tracks.items():
-        if name == "IBIAS":
-            hline(y, GATE_CONTACT - 0.15, max(reach[(region, name)]) + 0.3)
-            continue
         hline(y, X_FIRST - COLUMNS[0][2] / 2 - 0.1, BUS[name] + 0.2)
         via(BUS[name], y)
         bus_span[name].append(y)

@@ -99,7 +99,7 @@ The misses stand in `signoff/pending`. Most of the rise since the first circuit 
 
 ## What is drawn
 
-The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writes `build/gds/dac.gds`, a block of 79.4 by 70.3 um (5582 um2). Its PMOS units are 3.5/20 um, seven times the area of the first 1/10 um units, so that every code step keeps under 0.1 LSB sigma of mismatch. They form one array of 13 diffusion columns through two gate rows of IBIAS, with a cascode row of L = 1 um at each end. Every unit and every diode unit thus has its own cascode of the same width, gate on IBIAS, which holds its source-drain drop at about 0.1 V, and the drains of the cascodes are the contact regions at the two ends of each column. The four pair columns of bit 3, the two of bit 2 and the two of the bias diode are placed symmetrically about the array's centre. The three centre columns hold bit 0, the two units of bit 1 and the three units of N0, and a narrow dummy column closes each end. N-tap islands between the gate rows, in four gaps placed symmetrically, keep every diffusion within 15 um of a well tap. The steering switches, one pair for each bit and for N0, and the code inverters sit beside the array. R_L's four segments lie under it, each between two dummy segments. An n-tap ring ties the well to VDD and a p-tap ring around the block is VSS. `signoff run signoff/dac.toml` signs off its DRC (KLayout's deck and Magic's full rules), its LVS, its extraction, a row of its own on the threshold's steps at static codes (vth_dnl, at most 0.1 LSB: 0.0023, 0.0029 and 0.0021 LSB at tt, slow and fast with the cascodes drawn), and a planted layout fault, one bit-3 pair's drains on the dummies' net, which LVS and vth_dnl both catch.
+The DAC is the first block drawn. `make layout` runs `layout/dac.py`, which writes `build/gds/dac.gds`, a block of 79.4 by 69.3 um (5502 um2). Its PMOS units are 3.5/20 um, seven times the area of the first 1/10 um units, so that every code step keeps under 0.1 LSB sigma of mismatch. They form one array of 13 diffusion columns through two gate rows of IBIAS, with a cascode row of L = 1 um at each end. Every unit and every diode unit thus has its own cascode of the same width, gate on IBIAS, which holds its source-drain drop at about 0.1 V, and the drains of the cascodes are the contact regions at the two ends of each column. The bias diode's drains reach the cascode poly through contacts in the gaps beside them, so only the bits and the dummies need tracks there. The four pair columns of bit 3, the two of bit 2 and the two of the bias diode are placed symmetrically about the array's centre. The three centre columns hold bit 0, the two units of bit 1 and the three units of N0, and a narrow dummy column closes each end. N-tap islands between the gate rows, in four gaps placed symmetrically, keep every diffusion within 15 um of a well tap. The steering switches, one pair for each bit and for N0, and the code inverters sit beside the array. R_L's four segments lie under it, each between two dummy segments. An n-tap ring ties the well to VDD and a p-tap ring around the block is VSS. `signoff run signoff/dac.toml` signs off its DRC (KLayout's deck and Magic's full rules), its LVS, its extraction, a row of its own on the threshold's steps at static codes (vth_dnl, at most 0.1 LSB: 0.0019, 0.0025 and 0.0013 LSB at tt, slow and fast with the cascodes drawn), and a planted layout fault, one bit-3 pair's drains on the dummies' net, which LVS and vth_dnl both catch.
 
 ![DAC layout](doc/img/dac_layout.png)
 
