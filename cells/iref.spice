@@ -30,20 +30,20 @@ XMpx2 gate_px gate_px VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.3
 XMnh1 gate_nh gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XMnh2 gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
 
-* R_H, 8 segments of res_high_po and a share of 21% in res_xhigh_po. The share's card
-* coefficient (-2.47e-3/K) cancels res_high_po's +5.1e-4/K, so C_R*R_H and the trimmed width
-* hold over temperature. ngspice drops that coefficient, so the drift bench scales the share
+* R_H, 8 segments of res_high_po and a share of 18% in res_xhigh_po. The share's card
+* coefficient (-2.47e-3/K) cancels res_high_po's +5.1e-4/K and the drift of the rest of the
+* timer, so the trimmed width holds over temperature. ngspice drops that coefficient, so the drift bench scales the share
 * (XRhx, XRohx) by the card's factor. The share is 1.41 um wide for its matching.
-XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh4 rh3 rh4 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh5 rh4 rh5 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh6 rh5 rh6 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh7 rh6 rh7 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRh8 rh7 rh8 VSS sky130_fd_pr__res_high_po w=0.35 l=64.30
-XRhx1 rh8 rhx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.98
-XRhx2 rhx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=45.98
+XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh4 rh3 rh4 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh5 rh4 rh5 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh6 rh5 rh6 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh7 rh6 rh7 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRh8 rh7 rh8 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
+XRhx1 rh8 rhx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=40.00
+XRhx2 rhx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=40.00
 
 * PMOS mirror
 XMph1 gate_nh gate_ph VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -63,16 +63,16 @@ XRox6 rox5 rox6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox7 rox6 rox7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XRox8 rox7 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=26.5
 XMoh IH_RAMP gate_nh tail_oh VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
-XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh4 roh3 roh4 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh5 roh4 roh5 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh6 roh5 roh6 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh7 roh6 roh7 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRoh8 roh7 roh8 VSS sky130_fd_pr__res_high_po w=0.35 l=62.24
-XRohx1 roh8 rohx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.48
-XRohx2 rohx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=44.48
+XRoh1 tail_oh roh1 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh2 roh1 roh2 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh3 roh2 roh3 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh4 roh3 roh4 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh5 roh4 roh5 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh6 roh5 roh6 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh7 roh6 roh7 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRoh8 roh7 roh8 VSS sky130_fd_pr__res_high_po w=0.35 l=64.36
+XRohx1 roh8 rohx1 VSS sky130_fd_pr__res_xhigh_po w=1.41 l=38.70
+XRohx2 rohx1 VSS VSS sky130_fd_pr__res_xhigh_po w=1.41 l=38.70
 
 * comparator bias, one core unit
 XMob IB_CMP gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58
@@ -105,9 +105,9 @@ XMinjr IH_RAMP start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=
 * to VDD and the sink alone slewed down at 10 mV/us at slow, past 80 us. This injector pulls
 * it down while start is high. Its length sets where the gate is left when start falls, and the
 * settling tail after that is slow (7 to 10 us), so L was set by the first_pulse bench at all
-* three corners: at 4 um the code-15 pulse ran 0.7 to 1.6% long, at 4.5 um it is within 0.9%,
-* at 5 um 2.8% short at tt. The margin to that edge is small (pending, first_pulse_margin).
-XMinjd IX_DAC start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* three corners. At 4 um the first pulse at fast ran 1.2% long, at 4.25 um the one at tt 1.4%
+* short, and 4.15 um keeps both within 0.9% (pending, first_pulse_margin).
+XMinjd IX_DAC start VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * READY window
 * The PMOS side of the window copies the DAC's own bias diode from IX_DAC, so READY also waits

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work began, the plan was read against the specification in independent passes that had only those two documents. Each pass worked concrete cases through the plan by hand, and the faults below were found with their failing cases. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table. Two later reviews follow the first table.
+Before design work began, the plan was read against the specification in independent passes that had only those two documents. Each pass worked concrete cases through the plan by hand, and the faults below were found with their failing cases. A second reading of the plan and the specification added the start-up case at the end. The fix column says what the design does now, and the last column names the run or test in this project that covers the case. Runs are named by their bench in ``signoff/delaytrim.toml``, and their figures are in the README's results table. Three later reviews follow the first table.
 
 .. list-table::
    :header-rows: 1

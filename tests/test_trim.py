@@ -37,7 +37,7 @@ def test_known_answer_fast_die_measured_elsewhere():
 
 
 def test_picks_short_rather_than_long():
-    # TRIM 7 leaves code 15 1.92% short and TRIM 8 1.83% long. Aimed 0.06% short, 7 is the
+    # TRIM 7 leaves code 15 1.92% short and TRIM 8 1.83% long. Aimed 0.08% short, 7 is the
     # nearer; without the aim 8 would be.
     scale = (0.9808 * 2500 - 153.3) / (133.333 * (N0 + 15))
     w0, w15 = widths(scale, 153.3, 7)
