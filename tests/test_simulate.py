@@ -39,6 +39,27 @@ def test_garbled_figure_fails():
         simulate.figures("dnl slow: width_ns_00=six\n", "dnl", "slow")
 
 
+def test_shortened_line_is_completed_from_the_run_log(tmp_path):
+    line = "dnl fs: trim_code=6, step_08_lsb=-0.001944, step_09_lsb=0.0016763 and 2 more\n"
+    log = tmp_path / "command.log"
+    log.write_text("trim_code = 6\nstep_08_lsb = -0.001944\nstep_09_lsb = 0.0016763\n"
+                   "step_10_lsb = -0.00118222\nstep_11_lsb = -0.000777208\n")
+    found = simulate.figures(line, "dnl", "fs", log)
+    assert found["step_09_lsb"] == 0.0016763
+    assert found["step_11_lsb"] == -0.000777208
+    assert len(found) == 5
+
+
+def test_shortened_line_without_its_figures_fails(tmp_path):
+    line = "dnl fs: trim_code=6, step_09_lsb=0.0016763 and 2 more\n"
+    with pytest.raises(simulate.RunError):
+        simulate.figures(line, "dnl", "fs")
+    log = tmp_path / "command.log"
+    log.write_text("trim_code = 6\nstep_09_lsb = 0.0016763\nstep_10_lsb = -0.00118222\n")
+    with pytest.raises(simulate.RunError):
+        simulate.figures(line, "dnl", "fs", log)
+
+
 def test_config_round_trip(tmp_path, monkeypatch):
     import tomllib
     corner = dict(simulate.locked_corners()["slow"], name="slow_copy")

@@ -7,6 +7,7 @@ Writes doc/crossings.md. Run by `make crossings`.
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -43,7 +44,7 @@ def rows():
     return found
 
 
-def main():
+def main(workers=4, record_only=False):
     made = simulate.provenance()
     benches = simulate.project_benches()
     corners = [dict(corner, params={"vout": 1.0}) for corner in CROSSINGS]
@@ -56,8 +57,28 @@ def main():
         except simulate.RunError as error:
             return None, str(error).splitlines()[0][:200]
 
-    with ThreadPoolExecutor(max_workers=int(sys.argv[1]) if len(sys.argv) > 1 else 4) as pool:
-        results = dict(zip(jobs, pool.map(one, jobs)))
+    def again(job):
+        """Figures of a finished run, read from its log and its run folder."""
+        bench, corner = job
+        log = OUT / f"{bench}.{corner}.log"
+        try:
+            if not log.is_file():
+                raise simulate.RunError(f"{bench} at {corner}: no log of an earlier run")
+            return simulate.figures(log.read_text(), bench, corner,
+                                    OUT / f"{bench}.{corner}" / "spec" / bench / corner / "command.log"), None
+        except simulate.RunError as error:
+            return None, str(error).splitlines()[0][:200]
+
+    if record_only:
+        results = {job: again(job) for job in jobs}
+        first = min((OUT / f"{bench}.{corner}.log").stat().st_mtime for bench, corner in jobs
+                    if (OUT / f"{bench}.{corner}.log").is_file())
+        made += (", written again from the logs of runs that ended from "
+                 + datetime.fromtimestamp(first, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+                 + " (`verify/crossings.py --record`)")
+    else:
+        with ThreadPoolExecutor(max_workers=workers) as pool:
+            results = dict(zip(jobs, pool.map(one, jobs)))
 
     lines = [
         "# Crossings",
@@ -108,4 +129,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    arguments = sys.argv[1:]
+    record_only = "--record" in arguments
+    numbers = [argument for argument in arguments if argument != "--record"]
+    sys.exit(main(int(numbers[0]) if numbers else 4, record_only))

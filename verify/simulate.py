@@ -63,16 +63,22 @@ def _number(text, bench, corner, key):
         raise RunError(f"{bench} at {corner}: {key} = {text!r} is not a number") from None
 
 
-def figures(text, bench, corner):
+def figures(text, bench, corner, log=None):
     """The name = value figures that signoff sim printed for one bench at one corner.
 
-    A figure that the run printed more than once comes as (least, greatest).
+    A figure that the run printed more than once comes as (least, greatest). signoff sim
+    shortens a long list to its first figures and "and N more"; the rest are then read from
+    the run's own log, which must hold exactly N others.
     """
     for line in text.splitlines():
         match = LINE.match(line)
         if match and match[1] == bench and match[2] == corner:
             found = {}
-            for item in match[3].split(", "):
+            items = match[3].split(", ")
+            shortened = re.fullmatch(r"(.*) and (\d+) more", items[-1])
+            if shortened:
+                items[-1] = shortened[1]
+            for item in items:
                 key, equals, value = item.partition("=")
                 if not equals:
                     raise RunError(f"{bench} at {corner}: unparsed figure {item!r}")
@@ -82,8 +88,25 @@ def figures(text, bench, corner):
                     found[key] = (_number(low, bench, corner, key), _number(high, bench, corner, key))
                 else:
                     found[key] = _number(value, bench, corner, key)
+            if shortened:
+                found.update(_rest(found, int(shortened[2]), log, bench, corner))
             return found
     raise RunError(f"no figures for {bench} at {corner}")
+
+
+def _rest(found, count, log, bench, corner):
+    """The figures that signoff sim left out of its line, from the run's command.log."""
+    if log is None or not Path(log).is_file():
+        raise RunError(f"{bench} at {corner}: {count} figures left out of signoff's line and no run log to read")
+    rest = {}
+    for line in Path(log).read_text().splitlines():
+        key, equals, value = line.partition(" = ")
+        key = key.strip()
+        if equals and key not in found and re.fullmatch(r"\w+", key):
+            rest[key] = _number(value.strip(), bench, corner, key)
+    if len(rest) != count:
+        raise RunError(f"{bench} at {corner}: signoff left out {count} figures, the run log holds {len(rest)} others")
+    return rest
 
 
 def run(config, bench, corner, out, extra=()):
@@ -94,7 +117,7 @@ def run(config, bench, corner, out, extra=()):
     (Path(out).parent / f"{Path(out).name}.log").write_text(text)
     if done.returncode != 0:
         raise RunError(f"{' '.join(command)} exited {done.returncode}:\n{text[-2000:]}")
-    return figures(text, bench, corner), text
+    return figures(text, bench, corner, Path(out) / "spec" / bench / corner / "command.log"), text
 
 
 def provenance():
