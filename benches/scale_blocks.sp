@@ -12,9 +12,11 @@ Vic vdd_diode ic 0
 Bdiode vdd_diode 0 v=v(vdd) - 0.4
 Cready ready 0 5f
 
-* DAC on 40 nA, CODE 0 until 60 us, then CODE 15
-Idac dac_bias 0 40n
-Vcode code_source 0 pwl(0 0 60u 0 60.005u {vdd})
+* DAC on 40 nA, CODE 0 until 150 us, then CODE 15. The source starts at 1 uA, as the
+* reference's injector does, since 40 nA alone slews the units' 13 pF gate down from VDD for
+* tens of us, and the gate's tail after that lasts about 10 us at slow.
+Idac dac_bias 0 pwl(0 0 2u 1u 20u 1u 21u 40n)
+Vcode code_source 0 pwl(0 0 150u 0 150.005u {vdd})
 Rcode0 code_source code0 10k
 Rcode1 code_source code1 10k
 Rcode2 code_source code2 10k
@@ -40,12 +42,12 @@ Cceil ceil 0 5f
 
 .control
 set num_threads=1
-tran 100n 80u uic
+tran 100n 180u uic
 meas tran ix avg i(vix) from=50u to=59u
 meas tran ih avg i(vih) from=50u to=59u
 meas tran ib avg i(vib) from=50u to=59u
-meas tran vth0 avg v(vth) from=55u to=59u
-meas tran vth15 avg v(vth) from=75u to=79u
+meas tran vth0 avg v(vth) from=140u to=149u
+meas tran vth15 avg v(vth) from=170u to=179u
 meas tran iramp avg i(vramp) from=50u to=59u
 let ix_na = ix * 1e9
 let ih_na = ih * 1e9
