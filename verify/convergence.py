@@ -18,7 +18,8 @@ RECORD = ROOT / "doc/convergence.md"
 LIMIT_NS = 2.0
 
 # The reference takes every step at 0.5 ns, with no breakpoint guard, in runs of four codes
-# each, since one run of all 16 codes did not finish within an hour.
+# each, since one run of all 16 codes did not finish within an hour. A run past code 0 has
+# the two codes before it run ahead and dropped (verify/pulse_widths.py).
 CELLS = ["iref", "dac", "ramp", "comparator", "pulse_control", "zcs_latch"]
 CHUNKS = [list(range(first, first + 4)) for first in range(0, 16, 4)]
 
@@ -43,11 +44,11 @@ def widths(found):
     return {int(key[-2:]): value for key, value in found.items() if re.fullmatch(r"width_ns_\d\d", key)}
 
 
-def main():
+def main(workers=4):
     made = simulate.provenance()
     config = simulate.write_config("convergence", corners(), benches())
     jobs = [(bench["name"], corner["name"]) for corner in corners() for bench in benches()]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip(jobs, pool.map(
             lambda job: simulate.run(config, job[0], job[1], OUT / f"{job[0]}.{job[1]}", ["--samples", "0"])[0],
             jobs)))
@@ -59,7 +60,9 @@ def main():
         "",
         "The pulse run behind the trim, dnl and model benches is run as CI runs it, all 16 codes at TRIM 7 in one run,"
         " and again with every step at 0.5 ns, no breakpoint guard and the reference options of `delaytrim/pulse_run.py`,"
-        f" four codes a run. They must agree within {LIMIT_NS:g} ns at every code.",
+        " four codes a run. A reference run past code 0 runs the two codes before it first and drops their"
+        " pulses, since the DAC's gate is still settling at the first pulses after READY."
+        f" They must agree within {LIMIT_NS:g} ns at every code.",
         "",
     ]
     worst = 0.0
@@ -87,7 +90,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 4))
     except simulate.RunError as error:
         print(f"convergence: {error}", file=sys.stderr)
         sys.exit(1)
