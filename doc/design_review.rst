@@ -167,3 +167,58 @@ The offset storage, the ceiling, the READY change and the DAC's composites were 
      - costs margin (most of the code-0 budget's spare)
      - The ceiling's branches sit on their own bias diode (ICEIL) and no longer switch.
      - ``trim`` bench at every corner (code 0 within 2.9% after trim).
+
+Review of margins in silicon
+----------------------------
+
+The plan's section on margins in silicon and the hard macro was read by one reviewer with no part in it, by hand calculation from the cells, the kit's model cards and the recorded figures, which found cases 15 to 19. Cases 20 to 22 came from runs of the design at that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 15
+     - The trimmed width at 0 and 70 C with ``R_H`` a series composite of kit resistors. Every kit resistor whose coefficient ngspice keeps has a positive one, so no such sum reaches zero, and the width moved +2.4% and -1.3%.
+     - costs margin, drift only centred
+     - ``R_H`` and its replica carry an 18% share of res_xhigh_po, sized from the whole timer's drift. ngspice drops that resistor's coefficient, so the drift bench runs the trimmed nominal die at 0 and 70 C with the share scaled by the card's factor, beside the plain run. The tester's aim follows the new drift (0.08% short).
+     - ``width_drift`` row at tt (drift bench), ``sizing/res_tc.py`` for every resistor used, and the known-answer tests of the aim in ``tests/test_trim.py``. Failure note on the width drift left by the rest of the timer.
+   * - 16
+     - The tester step at tt with a cascode between the ramp mirror's output and the RUN switch. NMOS trim switches under the cascode pass almost nothing, and the trim range shrinks.
+     - blocks both trim rows at slow
+     - The ramp mirror's units sit on a low-voltage cascode whose gate is taken from the units' own gate through ``R_C``, and the trim switches are PMOS above the cascode, so the output trim units keep their current. Later the DAC's larger units brought a supply term of their own, and every DAC unit and the bias diode now sit under a cascode as well.
+     - ``supply_term`` row at tt (drift bench at 0.8 and 1.0 V), the trim rows at every corner, and the ceiling bench's ``ramp_slope_ratio``, the ramp's late slope over its early slope up to the ceiling's trip. Failure note on the supply term with the DAC's larger units.
+   * - 17
+     - first_pulse_code15 at slow with DAC units of five times the area. The DAC's bias node already used the whole time to READY, and its settling scales with the gate area.
+     - blocks the first_pulse rows
+     - Units of 3.5/20 um, an injector on IX_DAC during start-up at L = 4.15 um, and READY's window from copies of the DAC's own diode. The first pulse still depends on where the injector leaves the gate, so its margin is small (pending, first_pulse_margin).
+     - The first_pulse rows and ``ref_startup`` at every corner, and the 15 ``step_NN_sigma`` rows on the dnl bench's 30 samples at slow. Failure notes on the DAC's settling with larger units and on the READY window.
+   * - 18
+     - comparator_offset and steps_positive at slow with the storage burst shortened to reach 1.6 uA.
+     - blocks the offset and steps rows at slow
+     - The storage is not shortened. The offset benches now feed the timer as the timer does and start storage when the whole timer would, and 1 pF on VTH takes the kick of the storage start and of the crossing. The storage timer still follows the corner, and the supply's room is still open after three attempts (pending, storage_timer and supply_margin).
+     - ``comparator_offset`` at slow, ``steps_positive``, ``supply_current``, and the supply_blocks bench for the supply by block. Failure notes on the offset bench's timer source, the storage timer and the three supply attempts.
+   * - 19
+     - The whole CI run on the design of that review took about 180 CPU-minutes.
+     - blocks CI on a two-core machine
+     - Loop runs end once the code has held two adjacent codes for eight cycles, the dnl samples run at the nominal die's TRIM and skip the tester step, and every width and loop deck stops at once when VTH leaves the rails.
+     - The CPU time that ``.ci/run`` prints, and the table written by ``make cpu_table`` from a run's folders. The width decks against the 2 ns of ``make convergence``.
+   * - 20
+     - The closed loop at slow and 60 mV on a mismatch sample. 11.6 us into a PHASE high, where storage starts, VTH jumped from 22 mV to 1.83 V and stayed there.
+     - blocks the loop on real dies, or hides a solver fault
+     - A solver fault started by a real kick. Moving XM1's gate onto VTH and the burst's tail step moved VTH by several mV within a few ns on its 0.1 pF. The comparator now has 1 pF on VTH, which cuts the kick tenfold, and every width and loop bench fails at once when VTH leaves the rails.
+     - ``make loop_mismatch``: the loop at slow and 60 mV over five fixed-seed samples, recorded in doc/loop_mismatch.md. Failure note on the VTH kick at the start of storage.
+   * - 21
+     - Trimmed dies at slow over 30 fixed-seed samples: code 15 came out 2.5% short on average and 5.4% worst against 6%.
+     - costs margin
+     - The drift designed out (case 15) and the supply term under 0.5% (case 16).
+     - ``make mismatch`` at slow and fast, recorded in doc/mismatch.md, against the aim of 4.2% at code 15 and 7% at code 0.
+   * - 22
+     - The closed loop at tt and 60 mV with an 80 uH inductor crawled past the bench's 30 minutes after VTH stepped to -1.93 V where storage starts.
+     - blocks the loop with an ordinary inductor tolerance
+     - The same kick as case 20, with the same fix. The inductor is a parameter of the loop bench that ``--at`` reaches.
+     - ``make loop_mismatch``: the loop at tt and 60 mV with 80 and 120 uH, recorded in doc/loop_mismatch.md.
