@@ -24,21 +24,21 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d16a804, 2026-12-22 (UTC), with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS. Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 76e0634, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents and records. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
-| code15_after_trim | at most 6% | 4.15% | slow, 1.0 V | extracted DAC | met |
-| code0_after_trim | at most 10% | 1.03% | fast, 0.8 V | extracted DAC | met |
-| dnl | at most 0.5 LSB | 0.0072 LSB | slow | extracted DAC | met |
-| steps_positive | at least 0 ns | 73.0 ns in 30 samples | slow, sample 14 | extracted DAC | met |
-| ref_startup | at most 100 us | 41.1 us | slow | schematic | met |
+| code15_after_trim | at most 6% | 0.60% | tt, 1.0 V | extracted DAC | met |
+| code0_after_trim | at most 10% | 3.21% | fast, 0.8 V | extracted DAC | met |
+| dnl | at most 0.5 LSB | 0.0053 LSB | fast | extracted DAC | met |
+| steps_positive | at least 0 ns | 109.8 ns in 30 samples | slow, sample 21 | extracted DAC | met |
+| ref_startup | at most 100 us | 51.9 us | slow | schematic | met |
 | ref_stability | at least 6 dB | 8.89 dB | slow | schematic | met |
-| zcs_typical | at most 2.0 mA | 0.86 mA | tt, 150 mV | extracted DAC | met |
+| zcs_typical | at most 2.0 mA | 1.03 mA | tt, 150 mV | extracted DAC | met |
 | search_settle | at most 16 cycles | 9 cycles | slow, 60 mV | extracted DAC | met |
-| zcs_current | at most 2.0 mA | 1.08 mA | fast, 150 mV | extracted DAC | met |
-| supply_current | at most 2.0 uA | 1.93 uA | tt, 0.8 V | extracted DAC | met, with the search logic's cells from their own run |
-| model_agreement | at most 40 ns | 10.5 ns | tt | extracted DAC | met |
+| zcs_current | at most 2.0 mA | 1.08 mA | slow, 60 mV | extracted DAC | met |
+| supply_current | at most 2.0 uA | 1.95 uA | tt, 0.8 V | extracted DAC | met, with the search logic's cells from their own run |
+| model_agreement | at most 40 ns | 8.7 ns | tt | extracted DAC | met |
 | yield (stretch) | at least 99.9% | 100% in both samples | tt, 0.8 V, 10,000 model dies a sample | model, sigmas from the extracted DAC's and the other blocks' copies | met |
 | rtl_bench | 0 failures | 0 | | RTL and model | met |
 | rtl_reset | 0 outputs | 0 | | RTL | met |
@@ -49,53 +49,26 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 | Row | Limit | Figures (tt, slow, fast) | View | Status |
 |---|---|---|---|---|
-| comparator_delay | at most 150 ns | 87.4, 77.5, 98.2 ns | schematic | met |
-| comparator_offset | at most 0.37 mV sigma | 0.36 mV at slow, 30 samples | schematic | met |
-| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 12.6 mV at slow, 30 samples | schematic | printed for comparison |
+| comparator_delay | at most 150 ns | 87.1, 77.1, 97.7 ns | schematic | met |
+| comparator_offset | at most 0.37 mV sigma | 0.268 mV at slow, 30 samples | schematic | met, inside the 0.28 mV aim |
+| comparator_offset_unstored (stretch) | at most 0.37 mV sigma | 9.38 mV at slow, 30 samples | schematic | printed for comparison |
 | storage_loop_margin | at least 60 deg | 99.8, 99.0, 106.0 deg | schematic | met |
 | latch_decision | -0.5 to 0.5 mA | 0.013, 0.102, -0.006 mA | schematic | met |
-| ceiling_end | 3 to 6 us | 4.30, 5.30, 3.42 us | schematic | met |
+| ceiling_end | 3 to 6 us | 4.34, 5.35, 3.45 us | schematic | met |
 | powerup_no_early_pulse | at most 0 | 0, 0, 0 | extracted DAC | met |
-| powerup_break_before_make | at least 10 ns | 20.1, 47.2, 11.4 ns | extracted DAC | met |
+| powerup_break_before_make | at least 10 ns | 20.0, 47.2, 11.4 ns | extracted DAC | met |
 | powerup_ramp_pulses | at most 0 | 0, 0, 0 | extracted DAC | met |
 | powerup_glitch_covered | at least 1 | 2, 3, 1 | extracted DAC | met |
-| first_pulse_code0 | at most 2% | 0.29, 0.15, 0.58% | extracted DAC | met |
-| first_pulse_code15 | at most 1% | 0.28, 0.29, 0.49% | extracted DAC | met |
-| vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0045, 0.0053, 0.0029 LSB | extracted | met |
+| first_pulse_code0 | at most 2% | 1.20% short, 0.37%, 0.89% | extracted DAC | met |
+| first_pulse_code15 | at most 1% | 0.87% short, 0.22%, 0.89% | extracted DAC | met, with little margin (pending, first_pulse_margin) |
+| width_drift | at most 0.5% | 0.16% at tt (+0.16% at 0 C, +0.14% at 70 C, share at the card's factor) | extracted DAC | met |
+| supply_term | at most 0.5% | 0.063% at tt (0.8 against 1.0 V) | extracted DAC | met |
+| step_00_sigma to step_14_sigma | at most 0.1 LSB sigma each | 0.018 to 0.071 LSB at slow, 30 samples (0.071 at 7 to 8, 0.051 at 3 to 4 and 11 to 12) | extracted DAC | met |
+| vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0019, 0.0025, 0.0013 LSB | extracted | met |
 
-The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2487 ns at code 15 (dnl bench), and the model, fitted from block runs at the same corner, comes within 10.5 ns of it at every code. In closed loop the search settles between codes 0 and 1 at 60 mV at every corner, and between 8 and 9 at 150 mV (7 and 8 at slow), within 9 cycles. The supply figure is 1.929 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
+The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2513 ns at code 15 (first_pulse bench, settled), and the model, fitted from block runs at the same corner, comes within 8.7 ns of it at every code. The drift bench runs the nominal die trimmed at 27 C and 0.9 V at 0 and 70 C with the res_xhigh_po share of `R_H` at the model card's factor, which ngspice drops, and beside it the plain run (-1.15% and +2.03%, which every other row sees). In closed loop the search settles between codes 0 and 1 at 60 mV at every corner and within 9 cycles. The supply figure is 1.942 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). Over its 30 mismatch samples at slow the dnl bench's worst die has a DNL of 0.146 LSB. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 1476 s in all on d16a804 (1373 s in the timer's spec group and 85 s in its planted faults) on 8 cores, inside the 30-minute aim. A machine with 2 cores would take several times as long, and the loop's 30-minute time-out would then bind first. `.ci/run` prints the whole run's CPU time (user and system time of every process it waited for) beside its wall time, and `make cpu_table` writes the CPU time of each bench run in a run folder to the generated table "CPU time by bench run". One run of each bench at tt, measured with `/usr/bin/time` around `signoff sim` on commit d16a804's cells while other runs shared the 8 cores, took this much CPU. The loop, first_pulse, trim and dnl figures were taken again on commit 733a488, the light benches on earlier commits. On a shared machine the same run varies by about 12% (274 and 244 s for two loop runs at tt and 60 mV).
-
-| Bench | CPU | Aim |
-|---|---|---|
-| loop (tester trim, then cycles at 60 mV until the code has held two adjacent codes for eight) | 274 s | 240 s, missed |
-| yield (block copies, nominal fits at two conditions, 10,000 model dies), one sample | 203 s | 60 s, missed |
-| model (block runs and the comparator bench beside two half pulse runs of 8 codes, the model in Icarus) | 337 s, 252 s of wall time | 60 s, missed |
-| first_pulse (both codes) | 144 s | 60 s, missed |
-| trim (tester step, then two supplies) | 96 s | 60 s, missed |
-| dnl (tester trim, then 16 pulses, each after a 15 us PHASE high) | 211 s, and 149 to 211 s for a mismatch sample at slow, which skips the tester step | 60 s, missed |
-| flow (stock OpenROAD flow on zcs_search) | about 120 s of wall time on one core | 60 s, missed |
-| ceiling | 40 s | 60 s |
-| powerup | 46 s, earlier | 60 s |
-| comparator | 27 to 37 s, earlier | 60 s |
-| startup | 16 to 18 s, earlier | 60 s |
-| stability | 8 s, earlier | 60 s |
-| offset (one sample) | 4 s, earlier | 60 s |
-| storage_loop | 2 s, earlier | 60 s |
-
-The loop bench ends a run 0.5 us after the PHASE rise that closes the eighth cycle in a row within two adjacent codes, or after 20 cycles, and stops at once when VTH leaves the rails, as the width benches now do. The same runs before (commit 5aca8b9, all 20 cycles) and after (commit 733a488), each `signoff sim signoff/delaytrim.toml loop --corner CORNER --at vteg=V` with `/usr/bin/time`:
-
-| Run | Cycles | settle_cycles | iturnoff_ma | CPU |
-|---|---|---|---|---|
-| tt, 60 mV | 20, then 15 | 8, then 8 | 0.8536, then 0.8535 | 357 s, then 274 s |
-| tt, 150 mV | 20, then 8 | 1, then 1 | 0.8623, then 0.8626 | 308 s, then 139 s |
-| slow, 60 mV | 20, then 16 | 9, then 9 | 0.9422, then 0.9426 | 502 s, then 372 s |
-| slow, 150 mV | 20, then 9 | 1, then 1 | 0.8376, then 0.8316 | 395 s, then 222 s |
-
-The widths of the cycles that both runs hold agree within 0.2 ns at tt and 1.3 ns at slow, inside the 5 ns by which the loop deck's looser tolerance moves its pulse edges. At slow and 150 mV the turn-off current of the code-7 cycles scatters from 0.822 to 0.838 mA over the 20 cycles of the whole run, with widths within 1.8 ns of each other, so the largest of the four such cycles in the shorter run comes out 6 uA lower. The dnl bench's mismatch samples run at the TRIM that the tester picks for the nominal die at their corner (7 at tt, 2 at slow, 13 at fast) and skip the tester step, which took 23 to 26 s of a sample at slow. The nominal run fails if its own pick differs from that table, and a sample fails if its widths ask for a TRIM more than four codes away.
-
-The misses stand in `signoff/pending`. Most of the rise since the first circuit comes from the 15 us PHASE high that the offset storage needs before every pulse, the extracted DAC, and the tester's trim that every width bench now runs first. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`), which took 18% off a width run at the same widths. Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances).
+CI took 1650 s in all on 8 cores, inside the 30-minute aim, but 12,106 s of CPU (202 CPU-minutes), past the 150 that must hold now and the 120 that a two-core machine needs (pending, ci_cpu). `.ci/run` prints both. `make cpu_table` writes the CPU time of each bench run in a run folder to `doc/cpu.md`, here from the same run: the 33 dnl runs took 116 CPU-minutes, the six loop runs 32 and the six trim runs 6.5, and the other benches about 38 minutes of wall time in all. Every width run is about a third slower than on commit 733a488 (a trim run 47 s of CPU then, 58 to 70 s now), since the DAC's larger units and their cascodes, the 1 pF on VTH and the extraction's larger netlist came in. The loop bench ends a run 0.5 us after the PHASE rise that closes the eighth cycle in a row within two adjacent codes, or after 20 cycles, and every width and loop bench stops at once when VTH leaves the rails. The dnl bench's mismatch samples run at the TRIM that the tester picks for the nominal die at their corner and skip the tester step. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`). Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances). The misses stand in `signoff/pending`.
 
 ## What is drawn
 
@@ -115,11 +88,12 @@ zcs_search steps CODE at each PHASE rise only when the PHASE fall before it foun
 
 ## Records outside CI
 
-Three runs are too long for CI. Each is a make target whose script writes its record to `doc/` with the date and the commit it ran on.
+Four runs are too long for CI. Each is a make target whose script writes its record to `doc/` with the date and the commit it ran on.
 
-- `make convergence` runs the pulse run behind the trim, dnl and model benches as CI runs it, all 16 codes at TRIM 7 in one run, against the same deck with every step at 0.5 ns and no breakpoint guard, four codes a run, at ff, 0 C, 1.0 V and at slow. Every width agrees within 1.10 ns (record of 2026-12-22 22:46 UTC, commit 92a1e28), inside the 2 ns bound.
-- `make crossings` runs each block's shortest bench at seven crossings of the specification's ranges (ss at 70 C, ff at 0 C, ff at 70 C and 0.8 V, tt with passives high at 70 C and low at 0 C, sf and fs at 27 C). No row is missed at any of them (record of 2026-12-22 04:35 UTC, commit 9829dbc).
-- `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow corner. The width's scale has 6.7% sigma (I_X/I_H 6.5%, the DAC's gain 1.7%, the ramp mirror 1.0%), the N0 cell 8.0 ns sigma at code 0, and after trim code 0 comes out at 509 ns with 11.5 ns sigma and code 15 at 2458 ns with 69 ns sigma. 7 of the 30 dies end at TRIM 0, the end of the range, and 2 dies miss 6% at code 15 (record of 2026-12-22 04:26 UTC, commit 201e4cc).
+- `make convergence` runs the pulse run behind the trim, dnl and model benches as CI runs it, all 16 codes at TRIM 7 in one run, against the same deck with every step at 0.5 ns and no breakpoint guard, four codes a run, each run past code 0 after the two codes before it, at ff, 0 C, 1.0 V and at slow. Every width agrees within 0.30 ns (doc/convergence.md, runs of 2026-12-23 on commit 76e0634), inside the 2 ns bound. The first run on the cascoded DAC compared the reference's first pulses, still on the DAC's settling tail, and gave 3.60 ns (failure note on the convergence reference).
+- `make crossings` runs each block's shortest bench at seven crossings of the specification's ranges (ss at 70 C, ff at 0 C, ff at 70 C and 0.8 V, tt with passives high at 70 C and low at 0 C, sf and fs at 27 C). No row is missed at any of them (doc/crossings.md, runs of 2026-12-23 on commit f56ce0c's cells).
+- `make mismatch` gives each block's share of the mismatch and 30 trimmed dies at the slow and the fast corner. At slow the width's scale has 3.14% sigma (I_X/I_H 2.80%, the DAC's gain 0.96%, the ramp mirror 1.06%) and the N0 cell 5.3 ns sigma at code 0, and after trim code 0 comes out at 505 ns with 7.2 ns sigma and code 15 at 2476 ns with 32 ns sigma. At fast the scale has 2.54% sigma, and code 0 comes out at 488 ns and code 15 at 2512 ns. Every die is within the aim of 7% at code 0 and 4.2% at code 15 (worst 3.52% and 4.18% at slow, 4.33% and 2.05% at fast), but one die at slow ends at TRIM 0 and two at fast at TRIM 15 (pending, trim_range; doc/mismatch.md, runs of 2026-12-23 on commit 6b34cf9).
+- `make loop_mismatch` runs the closed loop at 60 mV on five fixed-seed mismatched dies at slow, with the first PHASE fall after their latest READY, and on the nominal die at tt with 80 and 120 uH. All eight runs, the nominal die at slow included, settle within 8 cycles, at 0.71 to 1.14 mA at slow and 1.19 and 1.05 mA at 80 and 120 uH (doc/loop_mismatch.md, runs of 2026-12-23 07:22 UTC on commit f56ce0c).
 
 ## Pins
 
