@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 76e0634, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents and records. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 76e0634, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents, records and the datasheet's plot script. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
