@@ -16,8 +16,9 @@ XMPI3 codeb3 CODE3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0
 * of mismatch at slow. W/L rose 1.5 times with it, so the units sit a little deeper in weak
 * inversion and keep their headroom; L = 20 um is the longest that the model bins take.
 
-* Every unit has its own cascode of 3.5/1 um (3.71/1 um on the diode), gate on IBIAS, which
-* holds the unit's source-drain drop at about 0.1 V whatever the supply.
+* Every unit has its own cascode of 3.5/1 um (3.71/1 um on the diode), gate on IBIAS. At 20
+* times the unit's W/L it holds the unit's source-drain drop at about 0.1 V whatever the
+* supply, 0.12 V at ss, 0 C and 0.8 V, still past four U_T.
 
 * bias diode, four units 6% wider so that a unit still carries the first design's 10 nA
 XMD0 xd0 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.71 l=20 ad=1.076 as=1.076 pd=8 ps=8

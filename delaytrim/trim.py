@@ -2,7 +2,9 @@
 
 import math
 
-# units of I_U that the DAC always sources, from VTH(code 0) over the VTH step at tt
+# Units of I_U that the DAC always sources, from VTH(code 0) over the VTH step at tt. The
+# present three units give 3.00 (make mismatch); 2.99 moves the tester's prediction by
+# under 1 ns, so the procedure keeps it.
 N0 = 2.99
 
 TARGET_NS = {0: 500.0, 15: 2500.0}

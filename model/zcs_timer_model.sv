@@ -18,7 +18,7 @@ module zcs_timer_model #(
     parameter real I_UNIT_7 = 10e-9, I_UNIT_8 = 10e-9, I_UNIT_9 = 10e-9, I_UNIT_10 = 10e-9,
     parameter real I_UNIT_11 = 10e-9, I_UNIT_12 = 10e-9, I_UNIT_13 = 10e-9, I_UNIT_14 = 10e-9,
 
-    // N0 cell, 2.99 units sized from the comparator's delay (dac cell)
+    // N0 cell, three units (dac cell); the model bench fits its current
     parameter real I_N0 = 29.9e-9,
 
     // Ramp mirror (ramp cell). The hp core's I_H feeds 40 fixed input units, and 45 fixed
