@@ -126,38 +126,31 @@ def check_rails(table):
             "the solver left the circuit")
 
 
-def run_end(log):
-    """Time in s at which the deck's run ended, from its run_end_us line."""
+def _logged_time(log, name, missing):
+    """The one positive time printed as name = value in a deck's log."""
     log = Path(log)
     if not log.is_file():
         raise waves.MeasureError(f"{log} is missing")
-    found = re.findall(r"(?m)^run_end_us = (\S+)", log.read_text(errors="replace"))
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log.read_text(errors="replace"))
     if len(found) != 1:
-        raise waves.MeasureError(f"{log} holds {len(found)} run_end_us lines, expected 1")
+        raise waves.MeasureError(f"{log} holds {len(found)} {name} lines{missing}")
     try:
         value = float(found[0])
     except ValueError:
-        raise waves.MeasureError(f"{log}: run_end_us is not a number: {found[0]!r}") from None
+        raise waves.MeasureError(f"{log}: {name} is not a number: {found[0]!r}") from None
     if not np.isfinite(value) or value <= 0:
-        raise waves.MeasureError(f"{log}: run_end_us of {found[0]} is not a time")
-    return value * 1e-6
+        raise waves.MeasureError(f"{log}: {name} of {found[0]} is not a time")
+    return value
+
+
+def run_end(log):
+    """Time in s at which the deck's run ended, from its run_end_us line."""
+    return _logged_time(log, "run_end_us", ", expected 1") * 1e-6
 
 
 def ready_rise(log):
     """Time in s at which READY first rose, from the deck's ready_rise measurement."""
-    log = Path(log)
-    if not log.is_file():
-        raise waves.MeasureError(f"{log} is missing")
-    found = re.findall(r"(?m)^ready_rise\s*=\s*(\S+)", log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise waves.MeasureError(f"{log} holds {len(found)} ready_rise lines, so READY never rose or the log is garbled")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise waves.MeasureError(f"{log}: ready_rise is not a number: {found[0]!r}") from None
-    if not np.isfinite(value) or value <= 0:
-        raise waves.MeasureError(f"{log}: ready_rise of {found[0]} is not a time")
-    return value
+    return _logged_time(log, "ready_rise", ", so READY never rose or the log is garbled")
 
 
 def cut(table, end):
