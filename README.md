@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit 76e0634, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents, records and the datasheet's plot script. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d0346e9, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 
 The tester trims the die at 27 C and 0.9 V from its widths at TRIM 3 and picks TRIM 7 at tt, 2 at slow and 13 at fast. At tt the trimmed width runs from 498 ns at code 0 to 2513 ns at code 15 (first_pulse bench, settled), and the model, fitted from block runs at the same corner, comes within 8.7 ns of it at every code. The drift bench runs the nominal die trimmed at 27 C and 0.9 V at 0 and 70 C with the res_xhigh_po share of `R_H` at the model card's factor, which ngspice drops, and beside it the plain run (-1.15% and +2.03%, which every other row sees). In closed loop the search settles between codes 0 and 1 at 60 mV at every corner and within 9 cycles. The supply figure is 1.942 uA measured on the analog blocks plus 4.6 nA for the search logic's routed cells, taken from their own run at tt and 0.8 V (`make search_cells`). Over its 30 mismatch samples at slow the dnl bench's worst die has a DNL of 0.146 LSB. The plots in `doc/datasheet.md` are drawn from the same run by `doc/plots.py`.
 
-CI took 1650 s in all on 8 cores, inside the 30-minute aim, but 12,106 s of CPU (202 CPU-minutes), past the 150 that must hold now and the 120 that a two-core machine needs (pending, ci_cpu). `.ci/run` prints both. `make cpu_table` writes the CPU time of each bench run in a run folder to `doc/cpu.md`, here from the same run: the 33 dnl runs took 116 CPU-minutes, the six loop runs 32 and the six trim runs 6.5, and the other benches about 38 minutes of wall time in all. Every width run took about a third more CPU than on commit 733a488 (a trim run 47 s then, 58 to 70 s now). Run alone, a nominal dnl run at slow takes about a fifth less than in the loaded CI run, and the 1 pF on VTH and the DAC's cascodes add about 5% each (pending, ci_cpu). The loop bench ends a run 0.5 us after the PHASE rise that closes the eighth cycle in a row within two adjacent codes, or after 20 cycles, and every width and loop bench stops at once when VTH leaves the rails. The dnl bench's mismatch samples run at the TRIM that the tester picks for the nominal die at their corner and skip the tester step. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`). Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances). The misses stand in `signoff/pending`.
+CI took 1376 s in all on 8 cores, inside the 30-minute aim, and 9,922 s of CPU (165 CPU-minutes), past the 150 that must hold now and the 120 that a two-core machine needs (pending, ci_cpu). `.ci/run` prints both. `make cpu_table` writes the CPU time of each bench run in a run folder to `doc/cpu.md`, here from the same run: the 33 dnl runs took 94 CPU-minutes (145 to 215 s a run), the six loop runs 23 and the six trim runs 6.4, and the other benches about 34 minutes of wall time in all. The same CI on commit 76e0634, an hour earlier and with the same figures, printed 202 CPU-minutes, with every run about a quarter dearer (a dnl sample 181 to 246 s), so the CPU figure moves with the machine's state by that much. Run alone, a nominal dnl run at slow takes 186 s, and the 1 pF on VTH and the DAC's cascodes add about 5% each. The loop bench ends a run 0.5 us after the PHASE rise that closes the eighth cycle in a row within two adjacent codes, or after 20 cycles, and every width and loop bench stops at once when VTH leaves the rails. The dnl bench's mismatch samples run at the TRIM that the tester picks for the nominal die at their corner and skip the tester step. Each group of equal mirror units in the ramp and the reference is one instance with `m` and `mult` (the kit scales its mismatch by `mult`). Matched units should be repeated instances, as the layout will draw them, but with them restored the dnl run at fast did not finish within its 30 minutes in a clean-clone CI run on b8e088a, not yet diagnosed (pending, matched_instances). The misses stand in `signoff/pending`.
 
 ## What is drawn
 
