@@ -31,10 +31,9 @@ XMnh1 gate_nh gate_nh VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 a
 XMnh2 gate_ph gate_nh tail_h VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=10 ad=3.625 as=3.625 pd=25.58 ps=25.58 mult=8 m=8
 
 * R_H, 8 segments of res_high_po and a share of 18% in res_xhigh_po. The share's card
-* coefficient (-2.47e-3/K) cancels res_high_po's +5.1e-4/K and the drift of the rest of the
-* timer, so the trimmed width holds over temperature. ngspice drops that coefficient, so the
-* drift bench scales the share (XRhx, XRohx) by the card's factor. The share is 1.41 um wide
-* for its matching.
+* coefficient (-1.47e-3/K) offsets part of res_high_po's +5.1e-4/K. ngspice drops that
+* coefficient, so the drift bench scales the share (XRhx, XRohx) by the card's factor. The
+* share is 1.41 um wide for its matching.
 XRh1 tail_h rh1 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
 XRh2 rh1 rh2 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49
 XRh3 rh2 rh3 VSS sky130_fd_pr__res_high_po w=0.35 l=66.49

@@ -4,9 +4,10 @@
 
 * Break-before-make. The set edge itself is delayed, so RUN, the ramp and
 * PMOS_ON all start together and the delay drops out of the pulse width.
-* An RC of res_high_po and MIM keeps PHASE to PMOS_ON within 11 to 46 ns over
-* the corners, where a starved PMOS spread it from 32 to 205 ns. PHASE high
-* empties the capacitor at once.
+* An RC of res_high_po and MIM keeps PHASE to PMOS_ON within 11 to 47 ns over
+* the corners with a PHASE fall of a few ns, where a starved PMOS spread it from
+* 32 to 205 ns. A slower PHASE fall lengthens it. PHASE high empties the
+* capacitor at once.
 xbbm_p charge PHASE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbm_r charge slow VSS sky130_fd_pr__res_high_po w=0.35 l=165
 xbbm_c slow VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6

@@ -1,17 +1,22 @@
 """Model-card temperature factors of the poly resistors, for the res_xhigh_po share of R_H.
 
-ngspice drops the coefficient of res_xhigh_po's body, a behavioural element in the kit, so the
-drift bench scales the share's length by the card's factor instead.
+ngspice drops the coefficient of res_xhigh_po's body, a behavioural element in the kit's combined
+library that the benches load, so the drift bench scales the share's length by the card's factor
+instead.
 """
 
 import re
 
 from delaytrim.waves import MeasureError
 
-# Body coefficients from the kit's model card. res_xhigh_po's tc1 is -1.47e-3 - 5e-7 * rsh,
-# taken at the nominal 2000 Ohm/sq.
+# Body coefficients from the kit's model card. res_xhigh_po's tc1 is the -1.47e-3 on the body
+# resistor's own line in the card's sky130_fd_pr__res_xhigh_po and its __base, which ngspice
+# applies where it loads that card. The card's .model resbody, which its body does not use,
+# adds -5e-7 * var_mult * rsheet, and var_mult is 0 at the typical resistor corner. The combined
+# library that the benches load writes that term with the whole sheet, -2.47e-3 at 2000 Ohm/sq,
+# on a body whose coefficient ngspice drops.
 CARD = {
-    "res_xhigh_po": {"tc1": -1.47e-3 - 5e-7 * 2000.0, "tc2": 2.7e-6, "tnom": 25.0},
+    "res_xhigh_po": {"tc1": -1.47e-3, "tc2": 2.7e-6, "tnom": 25.0},
     "res_high_po": {"tc1": 0.514e-3, "tc2": 0.122e-5, "tnom": 30.0},
 }
 

@@ -9,9 +9,7 @@ N0 = 2.99
 
 TARGET_NS = {0: 500.0, 15: 2500.0}
 LIMIT_FRACTION = {0: 0.10, 15: 0.06}
-# The trimmed code-15 width is 0.16% long at 0 C and 0.14% long at 70 C against 27 C (drift
-# bench at tt, R_H's res_xhigh_po share at the card's coefficient), so the tester aims about
-# half of that short and the error splits evenly between 27 C and either end.
+# The tester aims both predicted widths this fraction short of their targets.
 AIM_SHORT = 0.0008
 TRIM_CODES = range(16)
 

@@ -32,8 +32,8 @@ def lengths(text, name):
 
 def test_card_factors_known_answers():
     assert resistors.factor("res_xhigh_po", 27) == pytest.approx(1.0)
-    assert resistors.factor("res_xhigh_po", 70) == pytest.approx(0.89873, abs=1e-4)
-    assert resistors.factor("res_xhigh_po", 0) == pytest.approx(1.06872, abs=1e-4)
+    assert resistors.factor("res_xhigh_po", 70) == pytest.approx(0.94208, abs=1e-4)
+    assert resistors.factor("res_xhigh_po", 0) == pytest.approx(1.04149, abs=1e-4)
     assert resistors.factor("res_high_po", 70) == pytest.approx(1.02406, abs=1e-4)
     assert resistors.factor("res_high_po", 0) == pytest.approx(0.98710, abs=1e-4)
 

@@ -8,7 +8,7 @@
 
 | Device | ngspice, 0 C | ngspice, 70 C | Model card, 0 C | Model card, 70 C |
 |---|---|---|---|---|
-| res_xhigh_po, every size | 1.0000 | 1.0000 | 1.0687 | 0.8987 |
+| res_xhigh_po, every size | 1.0000 | 1.0000 | 1.0415 | 0.9421 |
 | res_high_po, every size | 0.9873 | 1.0238 | 0.9872 | 1.0241 |
 
-Values are relative to 27 C. ngspice drops the body coefficient of res_xhigh_po, because its body is a behavioural resistor, so it simulates flat over temperature where the card gives -10% from 27 to 70 C. In `R_L/R_X`, the DAC's load over the xhp core's resistor, the coefficient cancels on silicon as well. `R_H` and its replica in the output sink carry an 18% share of res_xhigh_po, whose card coefficient cancels the rest of the timer's drift. ngspice cannot show that, so the drift bench scales the share by the card's factor (see the datasheet's temperature section). The ramp's cascode resistor and the ceiling's level resistor are res_xhigh_po whose coefficient moves only a bias or the ceiling's trip. The res_high_po in the comparator, pulse_control and zcs_latch sets delays of a few tens of ns.
+Values are relative to 27 C. ngspice drops the body coefficient of res_xhigh_po in the combined library that the scripts load, because its body is a behavioural resistor there, so it simulates flat over temperature where the card gives -5.8% from 27 to 70 C. In `R_L/R_X`, the DAC's load over the xhp core's resistor, the coefficient cancels on silicon as well. `R_H` and its replica in the output sink carry an 18% share of res_xhigh_po, which offsets part of res_high_po's drift. ngspice cannot show that, so the drift bench scales the share by the card's factor (see the datasheet's temperature section). The ramp's cascode resistor and the ceiling's level resistor are res_xhigh_po whose coefficient moves only a bias or the ceiling's trip. The res_high_po in the comparator, pulse_control and zcs_latch sets delays of a few tens of ns.
