@@ -171,7 +171,7 @@ The offset storage, the ceiling, the READY change and the DAC's composites were 
 Review of margins in silicon
 ----------------------------
 
-The plan's section on margins in silicon and the hard macro was read by one reviewer with no part in it, by hand calculation from the cells, the kit's model cards and the recorded figures, which found cases 15 to 19. Cases 20 to 22 came from runs of the design at that review.
+The plan's section on margins in silicon and the hard macro was read by one reviewer with no part in it, by hand calculation from the cells, the kit's model cards and the recorded figures, which found cases 15 to 19. Cases 20 to 22 came from runs of the design at that review, and case 23 from the kit's model card, read later.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ The plan's section on margins in silicon and the hard macro was read by one revi
    * - 15
      - The trimmed width at 0 and 70 C with ``R_H`` a series composite of kit resistors. Every kit resistor whose coefficient ngspice keeps has a positive one, so no such sum reaches zero, and the width moved +2.4% and -1.3%.
      - costs margin, drift only centred
-     - ``R_H`` and its replica carry an 18% share of res_xhigh_po, sized from the whole timer's drift. ngspice drops that resistor's coefficient, so the drift bench runs the trimmed nominal die at 0 and 70 C with the share scaled by the card's factor, beside the plain run. The tester's aim follows the new drift (0.08% short).
+     - ``R_H`` and its replica carry an 18% share of res_xhigh_po, which offsets part of the drift. ngspice drops that resistor's coefficient, so the drift bench runs the trimmed nominal die at 0 and 70 C with the share scaled by the card's factor, beside the plain run. The tester aims 0.08% short.
      - ``width_drift`` row at tt (drift bench), ``sizing/res_tc.py`` for every resistor used, and the known-answer tests of the aim in ``tests/test_trim.py``. Failure note on the width drift left by the rest of the timer.
    * - 16
      - The tester step at tt with a cascode between the ramp mirror's output and the RUN switch. NMOS trim switches under the cascode pass almost nothing, and the trim range shrinks.
@@ -215,10 +215,15 @@ The plan's section on margins in silicon and the hard macro was read by one revi
    * - 21
      - Trimmed dies at slow over 30 fixed-seed samples: code 15 came out 2.5% short on average and 5.4% worst against 6%.
      - costs margin
-     - The drift designed out (case 15) and the supply term under 0.5% (case 16).
+     - The share that offsets part of the drift (case 15) and the supply term under 0.5% (case 16).
      - ``make mismatch`` at slow and fast, recorded in doc/mismatch.md, against the aim of 4.2% at code 15 and 7% at code 0.
    * - 22
      - The closed loop at tt and 60 mV with an 80 uH inductor crawled past the bench's 30 minutes after VTH stepped to -1.93 V where storage starts.
      - blocks the loop with an ordinary inductor tolerance
      - The same kick as case 20, with the same fix. The inductor is a parameter of the loop bench that ``--at`` reaches.
      - ``make loop_mismatch``: the loop at tt and 60 mV with 80 and 120 uH, recorded in doc/loop_mismatch.md.
+   * - 23
+     - The drift bench's card runs with res_xhigh_po's body at -2.47e-3/K, where the card gives -1.47e-3/K.
+     - costs margin
+     - The card's figure. The share then offsets about half of the drift (pending, width_drift).
+     - ``width_drift`` at tt; ``tests/test_resistors.py``.

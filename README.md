@@ -6,7 +6,7 @@ The DAC sets the threshold of a linear ramp, so the width is linear in code:
 
     t(CODE) = C_R * R_H * (R_L / R_X) * k * f(TRIM) * (N0 + CODE) + t_d
 
-res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coefficient cancels. The trim removes the spread of `C_R*R_H`, and `t_d` is the comparator and gate delay.
+res_xhigh_po appears in the matched ratio `R_L/R_X`, where its coefficient cancels, and as an 18% share of `R_H`, which offsets part of res_high_po's drift. The trim removes the spread of `C_R*R_H`, and `t_d` is the comparator and gate delay.
 
 ```
  TRIM[3:0]                      PHASE, READY                 VSW VOUT PGATE
@@ -24,7 +24,7 @@ res_xhigh_po appears only as the matched ratio `R_L/R_X`, so its temperature coe
 
 ## Results
 
-Every figure below comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d0346e9, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Later commits change only documents. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
+Every figure below but width_drift's comes from one whole run of `make test` (CI's `.ci/run`) on a clean clone of commit d0346e9, 2026-12-23 (UTC), at a checkout path with capital letters, with an empty HOME and only the shared folder beside it, in which `signoff run signoff/dac.toml` and `signoff run signoff/delaytrim.toml` both ended in SIGNOFF PASS (44 of 44 rows, 3 of 3 planted faults). Commit 55dba9b then corrected res_xhigh_po's card coefficient, which of CI's runs only the drift bench's card runs read, so the width_drift row comes from the same kind of run on a clean clone of commit db4aeb7, in which `signoff run signoff/delaytrim.toml` ended in SIGNOFF OPEN with width_drift its one missed row, on the pending list, and every other row gave the figure below. Later commits change only documents and the text of pending rows. The DAC is drawn, and every bench that holds it simulates its capacitance-only extraction (view "extracted"). The other blocks are simulated from their schematics with junction areas and estimated wire loads. signoff reports every timer row as on the schematic, since each names a block that is not drawn yet. The corners are tt (0.9 V, 27 C), slow (ss, 0.8 V, 0 C, resistors and capacitors high) and fast (ff, 1.0 V, 70 C, resistors and capacitors low).
 
 | Row | Limit | Worst figure | Where | View | Status |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The project's own rows, one for each design-review case that no locked row sees:
 | powerup_glitch_covered | at least 1 | 2, 3, 1 | extracted DAC | met |
 | first_pulse_code0 | at most 2% | 1.20% short, 0.37%, 0.89% | extracted DAC | met |
 | first_pulse_code15 | at most 1% | 0.87% short, 0.22%, 0.89% | extracted DAC | met, with little margin (pending, first_pulse_margin) |
-| width_drift | at most 0.5% | 0.16% at tt (+0.16% at 0 C, +0.14% at 70 C, share at the card's factor) | extracted DAC | met |
+| width_drift | at most 0.5%, the project's aim | 0.95% at tt (-0.36% at 0 C, +0.95% at 70 C, share at the card's factor; run of commit db4aeb7) | extracted DAC | missed (pending, width_drift) |
 | supply_term | at most 0.5% | 0.063% at tt (0.8 against 1.0 V) | extracted DAC | met |
 | step_00_sigma to step_14_sigma | at most 0.1 LSB sigma each | 0.018 to 0.071 LSB at slow, 30 samples (0.071 at 7 to 8, 0.051 at 3 to 4 and 11 to 12) | extracted DAC | met |
 | vth_dnl (DAC configuration) | at most 0.1 LSB | 0.0019, 0.0025, 0.0013 LSB | extracted | met |

@@ -1,6 +1,6 @@
 # ZCS timer datasheet
 
-The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay of 11 to 46 ns, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. At the next PHASE rise the search logic moves CODE one step up on EARLY and one step down otherwise. A PHASE fall that finds READY low starts no pulse, so the rise after it leaves CODE where it is.
+The timer decides how long the boost converter's output PMOS conducts after each NMOS phase. When PHASE falls and READY is high, pulse_control sets RUN after a break-before-make delay, the ramp mirror starts to charge `C_R` from zero, and PMOS_ON rises. The delay is 11 to 47 ns over the corners with a PHASE fall of a few ns. A slower PHASE fall lengthens it. The comparator ends the pulse when the ramp crosses the DAC threshold `V_TH = (N0 + CODE) * I_U * R_L`. About 10 ns after the power PMOS's gate (PGATE) has risen past mid-rail, zcs_latch compares the switch node with VOUT and holds EARLY until the next sample. At the next PHASE rise the search logic moves CODE one step up on EARLY and one step down otherwise. A PHASE fall that finds READY low starts no pulse, so the rise after it leaves CODE where it is.
 
 Each figure names its view and its run. "Extracted" means the drawn DAC's capacitance-only extraction with every other block on its schematic, and "schematic" means every block on its schematic with estimated wire loads. Unless a bench is named, figures come from the whole run that the README's results cite.
 
@@ -22,7 +22,7 @@ Each figure names its view and its run. "Extracted" means the drawn DAC's capaci
 
 ## Production trim
 
-TRIM moves unit devices of the ramp mirror from its output side to its input side, 40 + TRIM units in and 60 - TRIM units out, so the delay factor `(40 + TRIM) / (60 - TRIM)` rises from 0.667 to 1.222 in steps of about 4.2%. The tester measures the widths at codes 0 and 15 at 27 C and 0.9 V with TRIM at 3 and calls `delaytrim.trim.pick`. TRIM 3 lies near the slow end, where the comparator's storage timer, which runs on the ramp current, trips in time even on a slow die. It splits each width into the ramp part `step * (N0 + CODE)`, which scales with the delay factor, and `t_d`, which does not, predicts both widths for every TRIM, and picks the TRIM whose worse error, each counted against its own limit (10% at code 0, 6% at code 15), is smallest when both widths are aimed 0.08% short. The aim splits the drift that is left, +0.16% at 0 C and +0.14% at 70 C, evenly between 27 C and either end (see Temperature and supply). A die that no TRIM brings within both limits is rejected (`delaytrim.trim.Rejected`), for example one whose widths are 0.6 of nominal, for which TRIM 15 still leaves code 15 about 16% short.
+TRIM moves unit devices of the ramp mirror from its output side to its input side, 40 + TRIM units in and 60 - TRIM units out, so the delay factor `(40 + TRIM) / (60 - TRIM)` rises from 0.667 to 1.222 in steps of about 4.2%. The tester measures the widths at codes 0 and 15 at 27 C and 0.9 V with TRIM at 3 and calls `delaytrim.trim.pick`. TRIM 3 lies near the slow end, where the comparator's storage timer, which runs on the ramp current, trips in time even on a slow die. It splits each width into the ramp part `step * (N0 + CODE)`, which scales with the delay factor, and `t_d`, which does not, predicts both widths for every TRIM, and picks the TRIM whose worse error, each counted against its own limit (10% at code 0, 6% at code 15), is smallest when both widths are aimed 0.08% short. A die that no TRIM brings within both limits is rejected (`delaytrim.trim.Rejected`), for example one whose widths are 0.6 of nominal, for which TRIM 15 still leaves code 15 about 16% short.
 
 For example, the slow die gives 519 ns and 2555 ns at TRIM 3 on the tester, gets TRIM 2, and then gives 500 ns and 2414 ns at 0 C and 0.8 V (trim bench, extracted). The trim bench picks TRIM 7 at tt and 13 at fast, so two codes of range are left at the slow end and two at the fast end. The loop bench runs the same procedure before its 20 cycles, so every closed-loop figure is that of a trimmed die.
 
@@ -45,18 +45,18 @@ The scale mismatch must fit the trim range that the corners leave, two steps of 
 
 ## Temperature and supply
 
-The width is `C_R * R_H` times a ratio of matched devices, so its drift is that of `R_H` and of whatever the matching leaves. res_high_po rises 2.4% from 27 to 70 C, and every kit resistor whose coefficient ngspice keeps has a positive one. `R_H` and its replica in the IH_RAMP sink therefore carry an 18% share of res_xhigh_po, whose model card gives -2.47e-3/K. The share is sized from the whole timer's drift, since the DAC and the comparator drift too. ngspice drops res_xhigh_po's coefficient, so the drift bench trims the nominal die at 27 C and 0.9 V and then runs it at 0 and 70 C twice, once as every other bench does and once with the share's length scaled by the card's factor (`delaytrim/resistors.py`).
+The width is `C_R * R_H` times a ratio of matched devices, so its drift is that of `R_H` and of whatever the matching leaves. res_high_po rises 2.4% from 27 to 70 C, and every kit resistor whose coefficient ngspice keeps has a positive one. `R_H` and its replica in the IH_RAMP sink therefore carry an 18% share of res_xhigh_po, whose model card gives -1.47e-3/K. The share is sized from the whole timer's drift, since the DAC and the comparator drift too. ngspice drops res_xhigh_po's coefficient, so the drift bench trims the nominal die at 27 C and 0.9 V and then runs it at 0 and 70 C twice, once as every other bench does and once with the share's length scaled by the card's factor (`delaytrim/resistors.py`).
 
 Both mirrors that set the width sit under cascodes, so their units' drains no longer see the supply. The ramp mirror's cascode gate is taken from the units' gate through `R_C`, and each DAC unit and the DAC's bias diode have a cascode of 20 times their W/L, gate on IBIAS, which holds every one of them about 0.1 V below VDD.
 
 | Change of the trimmed code-15 width against 27 C, 0.9 V | Value | Run |
 |---|---|---|
-| 0 C, share at the card's factor | +0.16% | width_drift row, tt |
-| 70 C, share at the card's factor | +0.14% | width_drift row, tt |
+| 0 C, share at the card's factor | -0.36% | width_drift row, tt (CI run on commit db4aeb7) |
+| 70 C, share at the card's factor | +0.95% | width_drift row, tt (CI run on commit db4aeb7) |
 | 0 C and 70 C, as ngspice runs it | -1.15% and +2.03% | drift bench, tt |
 | 0.8 V against 1.0 V | 0.063% | supply_term row, tt |
 
-The specification's drift and supply lines (0.5% each) are met on the card's figures. Every other row sees the plain run at 0 and 70 C (pending, drift_plain).
+The width_drift row gives 0.95%, which misses the project's own aim of 0.5% (pending, width_drift). Every other row sees the plain run at 0 and 70 C (pending, drift_plain).
 
 ## Offset storage
 

@@ -13,3 +13,5 @@ The share was sized from the whole timer's drift instead. Raising it moves the w
 The DAC's 3.5/20 um units (see "DAC bias too slow for READY with larger units") brought a drift of their own. With the 26% share the code-15 width moved +0.56% at 0 C and -0.56% at 70 C at the card's factor, against the row's 0.5% (drift bench at tt in a whole `signoff run` on commit 94285dc, and +0.26% and +0.23% on a copy of it with the DAC and iref of commit 40fd47d). A DC run of the DAC alone from an ideal 40 nA bias (a deck of the old and new DAC side by side, not kept) puts most of it there: VTH at code 15 rises 0.55% from 27 to 70 C with the new units, 0.88% with the old ones. The same -0.125% and +0.082% a percent of share give 20.6%. `R_H` is now eight segments of 0.35/64.30 um and two of 1.41/45.98 um, a share of 21%, and its replica 0.35/62.24 and 1.41/44.48 um. The width then moves +0.11% at 0 C and +0.11% at 70 C at the card's factor (-1.39% and +2.29% plain), and the tester aims 0.06% short (`signoff sim signoff/delaytrim.toml drift --corner tt` on the cells of commit 6c7b888 with the start-up injector still at 4 um, which the settled widths do not see).
 
 The cascodes that later went onto the DAC's units (see "Supply term back with the DAC's larger units") took most of that DAC drift away again. With the 21% share and the cascoded schematic DAC, the width moved +0.37% at 0 C and -0.18% at 70 C at the card's factor (drift bench at tt, `--schematic`, commit 6e9d573), and the same rule of thumb gave 18%. `R_H` is now eight segments of 0.35/66.49 um and two of 1.41/40.00 um, and its replica 0.35/64.36 and 1.41/38.70 um. With the cascoded DAC drawn and extracted, the width moves +0.16% at 0 C and +0.14% at 70 C at the card's factor (-1.14% and +2.03% plain), the supply term is 0.065%, and the tester aims 0.08% short (`signoff sim signoff/delaytrim.toml drift --corner tt` on the cells that set the share, with the drawn DAC of commit 9515e1a).
+
+Every figure at the card's factor in this note took res_xhigh_po's body at -2.47e-3/K. The card gives -1.47e-3/K, at which the 18% share offsets about half of the drift (datasheet, Temperature and supply).
